@@ -65,9 +65,6 @@ Cvcm vcm vss 3f
 .ends wl_bias
 
 .subckt wl_top outp outn ip in qp qn iop ion qop qon vbn_id1 vbp_mp vbn vbp vxref vcm vss
-* tank bus from the LNA through the tank to the mixer and the coil: about 150 um each side
-Coutp outp vss 25f
-Coutn outn vss 25f
 * mixer outputs to the TIA inputs: about 80 um
 Cip ip vss 12f
 Cin in vss 12f
@@ -86,3 +83,18 @@ Cvbp vbp vss 30f
 Cvxref vxref vss 30f
 Cvcm vcm vss 30f
 .ends wl_top
+
+.subckt wl_bus outp outn toutp toutn coutp coutn vss
+* tank bus per side, metal5 10 um wide (0.0275 ohm/sq) with its vias:
+* coil end to array 100 um, array to LNA drains and mixer 60 um
+Rcp   coutp toutp 0.3
+Rcn   coutn toutn 0.3
+Rtp   toutp outp  0.2
+Rtn   toutn outn  0.2
+Ccp   coutp vss   10f
+Ccn   coutn vss   10f
+Ctp   toutp vss   10f
+Ctn   toutn vss   10f
+Clp   outp  vss   5f
+Cln   outn  vss   5f
+.ends wl_bus

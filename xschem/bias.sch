@@ -95,13 +95,13 @@ C {devices/lab_pin.sym} 220 570 0 0 {name=l50 lab=vbn_id1}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l52 lab=vss}
 
-T {MP bias: 50 uA (MN2) plus a 22.5 uA leg (MN3 through SL, on when b2 = 0) into MPM (L 0.5, W 10 = MP/2): MP gets 100 uA at codes 4-7 and 145 uA at codes 0-3, where the coil's lower Rp lowers ZL; g stays inside 1/3..1/2 over the codes} 0 710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN2 W=20 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MP bias: 60 uA (MN2, W 24) plus a 27.5 uA leg (MN3, W 11, through SL, on when b2 = 0) into MPM (L 0.25, W 5 = MP/2, same finger as MP): g 0.37-0.45 over the codes at tt with the tank bus resistance in; the leg makes up the coil's lower Rp at codes 0-3} 0 710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN2 W=24 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=vbn}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l67 lab=vbp_mp}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l68 lab=vss}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MN3 W=9 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MN3 W=11 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l70 lab=vbn}
 C {devices/lab_pin.sym} 220 770 0 0 {name=l71 lab=leg}
 C {devices/lab_pin.sym} 220 830 0 0 {name=l72 lab=vss}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 380 800 0 0 {name=l74 lab=b2b}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l75 lab=vbp_mp}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l76 lab=leg}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MPM W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MPM W=5 L=0.25 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l78 lab=vbp_mp}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l80 lab=vbp_mp}
@@ -125,13 +125,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=CMPB model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1000 770 0 0 {name=l86 lab=vbp_mp}
 C {devices/lab_pin.sym} 1000 830 0 0 {name=l87 lab=vdd}
 
-T {vxref, vcm: 50 uA (5 x MPD) into res_high_po strings of about 9 k and 10 k, decoupled by 0.8 pF; the voltage follows the poly corner, and the loops are judged against these nodes} 0 910 0 0 0.15 0.15 {}
+T {vxref, vcm: 50 uA (5 x MPD) into res_high_po strings of about 10 k each (vxref 0.50 V, vcm 0.50 V at tt), decoupled by 0.8 pF; the voltage follows the poly corner (vxref 0.44 V at ss, 85 C, res low; 0.55 V at ss_hot, where M1's gate reaches 1.46 V), and the loops are judged against these nodes} 0 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MP2 W=40 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l88 lab=vbp}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l90 lab=vxref}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l91 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=RX W=1 L=25.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=RX W=1 L=28 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 970 0 0 {name=l92 lab=vxref}
 C {devices/lab_pin.sym} 200 1030 0 0 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l94 lab=vss}

@@ -10,7 +10,7 @@ ID1 sink (a poly resistor with an NMOS switch at its ground end), CCC from each 
 gm boosting), MP cross-coupled PMOS: gate AC-coupled from its own tank node, drain into the
 opposite input (positive feedback, g = gmMP*ZL). CMFB: input common mode sensed by 2 x 10 k,
 two-stage error amplifier (lvt PMOS pair, NMOS common source) against vxref, output cmo;
-cmg (joined to cmo one level up: the loop's break point) drives both M1 gates through 10 k.
+cmg (joined to cmo one level up: the loop's break point) drives both M1 gates through 2.5 k.
 M2 gates follow en through two inverters, so en = 0 turns the signal path off.} -40 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=rfp}
 C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=rfn}
@@ -26,13 +26,13 @@ C {devices/ipin.sym} -400 -80 0 0 {name=p11 lab=en}
 C {devices/iopin.sym} -400 -50 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -400 -20 0 0 {name=p13 lab=vss}
 
-T {M1: gm 16 mS at 1.4-1.6 mA (tt) so that 2 gm1 (1 - g) = 1/50 S; L 0.15 for fT; 8 fingers of 10 um} 0 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1P W=80 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M1: gm about 22 mS at 2 mA (tt): the noise term falls as 1/gm1, the input runs overmatched within the S11 limit; L 0.15 (longer L gives more channel noise in this kit); 12 fingers of 10 um} 0 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1P W=120 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=gp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=dp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=rfp}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1N W=80 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1N W=120 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=gn}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l6 lab=dn}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 lab=rfn}
@@ -60,40 +60,40 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l21 lab=vbn_id1}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l22 lab=sn}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l24 lab=vss}
-T {ID1 resistor: about 200 ohm (0.54 sq, 10 um wide) from each input; the CMFB holds the input at vxref, a poly replica, so I = vxref/R tracks the reference current (about 1.9 mA) by a ratio of poly resistors. Its noise is about Rs/R of the source's, far below an NMOS sink's, and it adds little capacitance at the RF pin} 400 110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RDP W=10 L=5.4 model=res_high_po spiceprefix=X mult=1}
+T {ID1 resistor: about 230 ohm (0.49 sq, 10 um wide) from each input; the CMFB holds the input at vxref (0.5 V at tt), a poly replica, so I = vxref/R tracks the reference current (about 2.1 mA) by a ratio of poly resistors. Its noise term is Rs/R: the highest vxref that M1's gate headroom allows at ss_hot keeps R large} 400 110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RDP W=10 L=4.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l25 lab=rfp}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l26 lab=sp}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RDN W=10 L=5.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RDN W=10 L=4.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l28 lab=rfn}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l29 lab=sn}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=vss}
 
-T {CCC: about 2 pF, about 40 x Cgs of M1, so the opposite input drives M1's gate fully (the gm boost); 1 pF cost 0.15 dB of noise figure at ss_hot} 0 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CCP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l31 lab=gn}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l32 lab=rfp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CCN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 370 0 0 {name=l33 lab=gp}
-C {devices/lab_pin.sym} 200 430 0 0 {name=l34 lab=rfn}
-T {M1 gate feeds: 5 k from cmg; with the 2 pF CCC the gate pole stays near 14 MHz for the CMFB; negligible RF loss against the CCC} 400 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RGP W=1 L=13.5 model=res_high_po spiceprefix=X mult=1}
+T {CCC: about 3.2 pF, about 35 x Cgs of M1, so the opposite input drives M1's gate fully (the gm boost; 2 pF read 0.06 dB more noise figure); top plate on the RF pin, so the bottom plate's substrate capacitance sits on the gate} 0 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CCP model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l31 lab=rfp}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l32 lab=gn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CCN model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 370 0 0 {name=l33 lab=rfn}
+C {devices/lab_pin.sym} 200 430 0 0 {name=l34 lab=gp}
+T {M1 gate feeds: 2.5 k from cmg; with the 3.2 pF CCC the gate pole stays near 19 MHz for the CMFB; negligible RF loss against the CCC} 400 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RGP W=1 L=6.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l35 lab=gp}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l36 lab=cmg}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RGN W=1 L=13.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RGN W=1 L=6.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l38 lab=gn}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l39 lab=cmg}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l40 lab=vss}
 
-T {MP: gmMP about 0.7 mS at 100 uA, strong inversion (Vov about 0.3 V) for a small temperature swing; g = gmMP*ZL about 0.38; L 0.5} 0 510 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPP W=20 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MP: gmMP about 0.5 mS at 90-125 uA, strong inversion (Vov about 0.3 V) for a small temperature swing; g = gmMP*ZL 0.37-0.45 over codes at tt; L 0.25: at L 0.5 its transconductance lagged 30 degrees at 3 GHz, which showed at the RF pins as 0.28 pF and cost S11} 0 510 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPP W=10 L=0.25 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l41 lab=mgp}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l43 lab=rfn}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPN W=20 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPN W=10 L=0.25 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l45 lab=mgn}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l47 lab=rfp}
@@ -153,18 +153,18 @@ C {devices/lab_pin.sym} 1220 770 0 0 {name=l82 lab=x}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l84 lab=vss}
 
-T {CMFB second stage: NMOS common source (its gate sits at the mirror's 0.6 V), 20 uA PMOS source; cmo reaches the 1.2-1.45 V the M1 gates need} 0 910 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M2S W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {CMFB second stage: NMOS common source (its gate sits at the mirror's 0.6 V), 80 uA PMOS source: slews the gate network (2 x 3.2 pF) at start-up; cmo reaches the 1.2-1.46 V the M1 gates need} 0 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M2S W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l85 lab=x}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l86 lab=cmo}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M2L W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M2L W=64 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l89 lab=vbpc}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l90 lab=vdd}
 C {devices/lab_pin.sym} 220 1030 0 0 {name=l91 lab=cmo}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l92 lab=vdd}
-T {Miller capacitor: about 1.25 pF sets the CMFB crossover near 5 MHz, below the M1 gate pole (5 k with 2 pF of CCC and Cgs per gate)} 400 910 0 0 0.15 0.15 {}
+T {Miller capacitor: about 1.25 pF sets the CMFB crossover near 2-6 MHz, below the M1 gate pole (2.5 k with 3.2 pF of CCC and Cgs per gate)} 400 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 970 0 0 {name=l93 lab=x}
 C {devices/lab_pin.sym} 400 1030 0 0 {name=l94 lab=cmo}
