@@ -5,11 +5,14 @@
 #   make netlist  the leaves' netlists only (build/xschem/LEAF.spice)
 #   make corners  every bench at every corner (the longer sweeps; results in build/signoff)
 LEAVES   := lna tank mixer tia bias
+DRAWN    := lna tank
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+GDS      := $(DRAWN:%=build/gds/%.gds)
 PYTHON   ?= python3
 
-.PHONY: all netlist conv-tt test unit signoff clean plots
+.PHONY: all netlist layout conv-tt test unit signoff clean plots
 all: netlist conv-tt
 
 netlist: $(NETLISTS)
@@ -20,6 +23,14 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(abspath build/xhome) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@$(PYTHON) tests/check_netlist.py $@ $*
+
+layout: $(GDS)
+
+# Magic in batch with the kit's rc file; each script writes build/gds/CELL.gds
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 
 conv-tt: netlist
 	signoff sim signoff/hunrx.toml conv --corner tt

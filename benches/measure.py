@@ -15,7 +15,8 @@ as `name = number`.  The definitions are those of shared/architecture.md, "Bench
   conv     gain_db = 20 log10(|dI + j dQ| / (2 Va)) from the levels averaged over the last ten LO
            cycles of each half; power_mw = vdd x mean supply current over the second half;
            lo_window_pct, lo_on_pct: share of the period the lo0 switch gate is above vdd/2, and
-           more than 0.45 V above the switch's channel (last ten cycles)
+           more than 0.45 V above the switch's channel (last ten cycles); level_change_pct:
+           the larger change of |I + jQ| between the last two five-cycle averages of a half
   startup  ring_mv: worst peak-to-peak tank voltage in the last 20 ns of each code;
            cm_error_mv: worst |common mode - target| averaged over 5 ns before each checkpoint
            (680 ns LO stopped, 850 ns LO running, 1030 ns after the forced latch), and the worst
@@ -71,9 +72,13 @@ def read_wrdata(path: Path, kinds: str) -> tuple[np.ndarray, list[np.ndarray]]:
         else:
             vectors.append(data[:, col + 1])
             col += 2
-    if np.any(np.diff(scale) <= 0):
+    # wrdata prints nine digits, so two time points a few fs apart can print alike: such a
+    # repeated row is dropped; a scale that goes back is an error
+    step = np.diff(scale)
+    if np.any(step < 0):
         raise MeasureError(f"{path}: the scale does not increase")
-    return scale, vectors
+    keep = np.concatenate(([True], step > 0))
+    return scale[keep], [v[keep] for v in vectors]
 
 
 def read_params(path: Path, names: tuple[str, ...]) -> dict[str, float]:
@@ -292,12 +297,25 @@ def conv(run: Path) -> dict[str, float]:
     if amp <= 0:
         raise MeasureError("no baseband step: dI and dQ are both zero")
     print(f"levels: I {i1:.5f} -> {i2:.5f} V, Q {q1:.5f} -> {q2:.5f} V")
+    # settling: |I + jQ| over the last five LO cycles of each half against the five before
+    changes = []
+    for end in (th, tstop):
+        late = abs(complex(window_mean(t, vbi, end - 5 * tlo, end),
+                           window_mean(t, vbq, end - 5 * tlo, end)))
+        early = abs(complex(window_mean(t, vbi, end - 10 * tlo, end - 5 * tlo),
+                            window_mean(t, vbq, end - 10 * tlo, end - 5 * tlo)))
+        if late <= 0:
+            raise MeasureError("a settled level |I + jQ| is zero")
+        changes.append(100 * abs(late - early) / late)
+    print(f"settling: |I + jQ| moved {changes[0]:.4f} % (first half) and {changes[1]:.4f} % "
+          f"(second half) between the last two five-cycle averages")
     power = -vdd * window_mean(t, idd, th, tstop) * 1e3
     tg, (vg, vch) = read_wrdata(run / "conv_lo.dat", "rr")
     above_half = window_share_above(tg, vg - vdd / 2, tstop - 10 * tlo, tstop)
     above_on = window_share_above(tg, vg - vch - LVT_ON_V, tstop - 10 * tlo, tstop)
     return {"gain_db": 20 * math.log10(amp / (2 * va)), "power_mw": power,
-            "lo_window_pct": 100 * above_half, "lo_on_pct": 100 * above_on}
+            "lo_window_pct": 100 * above_half, "lo_on_pct": 100 * above_on,
+            "level_change_pct": max(changes)}
 
 
 LVT_ON_V = 0.45

@@ -49,6 +49,22 @@ def test_read_wrong_columns(tmp_path):
         measure.read_wrdata(p, "c")
 
 
+def test_read_repeated_time_point(tmp_path):
+    p = tmp_path / "d.dat"
+    t = np.array([0.0, 1.0, 2.0, 2.0, 3.0])
+    write_wrdata(p, t, [np.array([0.0, 1.0, 2.0, 2.5, 3.0])])
+    scale, (y,) = measure.read_wrdata(p, "r")
+    assert list(scale) == [0.0, 1.0, 2.0, 3.0]
+    assert list(y) == [0.0, 1.0, 2.0, 3.0]
+
+
+def test_read_scale_going_back(tmp_path):
+    p = tmp_path / "b.dat"
+    write_wrdata(p, np.array([0.0, 2.0, 1.0, 3.0]), [np.zeros(4)])
+    with pytest.raises(MeasureError, match="does not increase"):
+        measure.read_wrdata(p, "r")
+
+
 def test_read_nan(tmp_path):
     p = tmp_path / "n.dat"
     y = np.ones(FREQ.size)
@@ -229,7 +245,7 @@ def make_conv(tmp, di, dq, va=4.472e-3, flo=2.3e9, idd=-8e-3, vdd=1.8, ripple=0.
     tlo = 1 / flo
     th = 100 * tlo
     t = np.linspace(0, 2 * th, 16001)
-    step = np.where(t < th, 0.5, -0.5)
+    step = np.where(t <= th, 0.5, -0.5)
     lo = ripple * np.sin(2 * np.pi * flo * t)            # averages to zero over whole cycles
     vbi = 0.01 + di * step + lo
     vbq = -0.02 + dq * step + lo
@@ -251,6 +267,27 @@ def test_conv_known(tmp_path, di, dq):
     assert math.isclose(fig["power_mw"], 8e-3 * 1.8 * 1e3, rel_tol=1e-6)
     assert abs(fig["lo_window_pct"] - 50.0) < 0.05
     assert abs(fig["lo_on_pct"] - 100 * (1 - 0.95 / vdd)) < 0.05
+
+
+def test_conv_settled_levels(tmp_path):
+    make_conv(tmp_path, 0.2, 0.1)
+    assert measure.conv(tmp_path)["level_change_pct"] < 1e-3
+
+
+@pytest.mark.parametrize("half", [0, 1])
+def test_conv_unsettled_level(tmp_path, half):
+    # I creeps by 1 mV over the last ten LO cycles of one half: the two five-cycle averages
+    # differ by 0.5 mV in I; the other half is flat
+    make_conv(tmp_path, 0.2, 0.0)
+    t, (vbi, vbq, idd) = measure.read_wrdata(tmp_path / "conv.dat", "rrr")
+    tlo = 1 / 2.3e9
+    end = (half + 1) * 100 * tlo
+    ramp = np.clip((t - (end - 10 * tlo)) / (10 * tlo), 0, 1) * (t <= end + 1e-15)
+    write_wrdata(tmp_path / "conv.dat", t, [vbi + 1e-3 * ramp, vbq, idd])
+    i_level = 0.01 + (0.1 if half == 0 else -0.1)
+    late, early = abs(complex(i_level + 0.75e-3, -0.02)), abs(complex(i_level + 0.25e-3, -0.02))
+    change = measure.conv(tmp_path)["level_change_pct"]
+    assert change == pytest.approx(100 * abs(late - early) / late, rel=0.02)
 
 
 def test_conv_factor_two(tmp_path):
