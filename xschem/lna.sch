@@ -70,14 +70,14 @@ C {devices/lab_pin.sym} 600 170 0 0 {name=l28 lab=rfn}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l29 lab=sn}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=vss}
 
-T {CCC: about 3.2 pF, about 35 x Cgs of M1, so the opposite input drives M1's gate fully (the gm boost; 2 pF read 0.06 dB more noise figure); top plate on the RF pin, so the bottom plate's substrate capacitance sits on the gate} 0 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CCP model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {CCC: about 5 pF in four 25 um units, about 55 x Cgs of M1, so the opposite input drives M1's gate fully (the gm boost: 2 pF read 0.1 dB more noise figure at ss, 85 C, res low); top plate on the RF pin, so the bottom plate's substrate capacitance sits on the gate} 0 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l31 lab=rfp}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l32 lab=gn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CCN model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l33 lab=rfn}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l34 lab=gp}
-T {M1 gate feeds: 2.5 k from cmg; with the 3.2 pF CCC the gate pole stays near 19 MHz for the CMFB; negligible RF loss against the CCC} 400 310 0 0 0.15 0.15 {}
+T {M1 gate feeds: 2.5 k from cmg; with the 5 pF CCC the gate pole stays near 13 MHz for the CMFB; negligible RF loss against the CCC} 400 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RGP W=1 L=6.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l35 lab=gp}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l36 lab=cmg}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 1220 770 0 0 {name=l82 lab=x}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l84 lab=vss}
 
-T {CMFB second stage: NMOS common source (its gate sits at the mirror's 0.6 V), 80 uA PMOS source: slews the gate network (2 x 3.2 pF) at start-up; cmo reaches the 1.2-1.46 V the M1 gates need} 0 910 0 0 0.15 0.15 {}
+T {CMFB second stage: NMOS common source (its gate sits at the mirror's 0.6 V), 80 uA PMOS source: slews the gate network (2 x 5 pF) at start-up; cmo reaches the 1.2-1.46 V the M1 gates need} 0 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M2S W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l85 lab=x}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l86 lab=cmo}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 180 1000 0 0 {name=l89 lab=vbpc}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l90 lab=vdd}
 C {devices/lab_pin.sym} 220 1030 0 0 {name=l91 lab=cmo}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l92 lab=vdd}
-T {Miller capacitor: about 1.25 pF sets the CMFB crossover near 2-6 MHz, below the M1 gate pole (2.5 k with 3.2 pF of CCC and Cgs per gate)} 400 910 0 0 0.15 0.15 {}
+T {Miller capacitor: about 1.25 pF sets the CMFB crossover near 2-6 MHz, below the M1 gate pole (2.5 k with 5 pF of CCC and Cgs per gate)} 400 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 970 0 0 {name=l93 lab=x}
 C {devices/lab_pin.sym} 400 1030 0 0 {name=l94 lab=cmo}
