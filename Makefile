@@ -1,9 +1,10 @@
 # HUNRX -- build and check.
-#   make          netlist every leaf from its xschem schematic, then run the receiver's
+#   make          netlist every leaf, draw lna and tank, then run the receiver's
 #                 conversion bench at the typical corner (signoff sim ... conv --corner tt)
-#   make test     what CI runs: netlists, the project's own tests, then `signoff run` whole
+#   make test     what CI runs: netlists, layouts, the project's own tests, then `signoff run`
+#                 whole on signoff/lna.toml, signoff/tank.toml and signoff/hunrx.toml
+#   make layout   the drawn leaves' GDS from their Magic scripts (build/gds/CELL.gds)
 #   make netlist  the leaves' netlists only (build/xschem/LEAF.spice)
-#   make corners  every bench at every corner (the longer sweeps; results in build/signoff)
 LEAVES   := lna tank mixer tia bias
 DRAWN    := lna tank
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -32,13 +33,15 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 
-conv-tt: netlist
+conv-tt: netlist layout
 	signoff sim signoff/hunrx.toml conv --corner tt
 
 unit: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/lna.toml
+	signoff run signoff/tank.toml
 	signoff run signoff/hunrx.toml
 
 test: unit signoff

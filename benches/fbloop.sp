@@ -68,7 +68,7 @@ while state < 2
     alter vb2 dc = $&v2
     alter vb1 dc = $&v1
     alter vb0 dc = $&v0
-    ac lin 2201 1.3e9 3.5e9
+    ac lin 2701 1.3e9 4.0e9
     let vd = v(outp) - v(outn)
     let idiff = i(vmp) - i(vmn)
     set file = fbloop_{$&state}_{$&code}.dat

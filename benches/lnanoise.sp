@@ -47,7 +47,7 @@ set num_threads=1
 op
 let tsrc = @rsp[temp]
 set tsrcv = $&tsrc
-ac lin 2201 1.3e9 3.5e9
+ac lin 2701 1.3e9 4.0e9
 let h = mag((v(xdut.outp) - v(xdut.outn))/(v(sp) - v(sn)))
 meas ac fpk max_at h
 meas ac hpk max h

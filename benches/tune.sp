@@ -58,7 +58,7 @@ while code < 8
   alter vb2 dc = $&v2
   alter vb1 dc = $&v1
   alter vb0 dc = $&v0
-  ac lin 2201 1.3e9 3.5e9
+  ac lin 2701 1.3e9 4.0e9
   let h = (v(xdut.outp) - v(xdut.outn))/(v(sp) - v(sn))
   let zin = (v(spp) - v(snn))/((v(sp) - v(spp))/50)
   set file = tune_{$&code}.dat

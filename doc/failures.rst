@@ -107,3 +107,54 @@ F12. The TIA's common-mode loop gain starts at -180 degrees
    frequency (``benches/measure.py``; a test covers such a loop, and a positive-feedback loop
    with ordinary poles reads a negative margin); 79.9 deg worst (ff_cold, run 6).  The loop
    relies on its DC gain staying above 1: |T| at 1 kHz is 22-61 over the corners.
+
+F13. Code 7 far above the top band (change C2)
+   Code 7 peaked at 3.06-3.21 GHz over the corners (run 6), so the highest code served no band,
+   each code step was wide, and lna_nf and the worst S11 were taken at 3.1-3.2 GHz.  Cause: the
+   array's on/off ratio was sized for more capacitance outside it than the front end has.  Fix:
+   the array rebuilt from one unit MIM (9.35 um, 1 : 2 : 4 units a side) with a fixed MIM of
+   7.8 um per side, switches scaled to 88 um a unit: code 7 at 2.80 GHz at ss_hot and ss_cold,
+   code 0 at 1.815 GHz at ff_cold (tune, run 7); band table re-chosen by
+   ``benches/bandtable.py``.
+
+F14. Noise margin at the crossed corner (lna_nf, CR1)
+   With the first circuit lnanoise read 4.44 dB at ss_hot and 4.78 dB at ss, 1.62 V, 85 C with
+   res and cap low (``signoff sim`` of lnanoise with a throwaway configuration holding that
+   corner), against 4.5 dB and a schematic target of 4.3 dB at both.  Noise at the tank (ss,
+   85 C, res low, code 7, ngspice's device summary): the source 38 %, M1 35 %, the ID1 resistors
+   7 %, the coil 6 %, the cascodes 5 %, R_G 3 %.  For a common gate with CCC boost the M1 term
+   goes as gamma / (2 gm1 Rs); this kit's nfet at L 0.15 shows gamma of about 1.6 at ss, 85 C
+   (1.9 at L 0.18 and 0.25), so gm1 is the lever.  Each attempt below was a copy of the crossed
+   corner's lnanoise deck with one netlist change, the tank pulled to about 2.8 GHz where noted:
+
+   1. A PMOS cascode on each MP drain (W 10, L 0.15, gate at vss): 4.78 dB, no change, tank gain
+      0.8 dB lower.  The 0.28 pF that MP seemed to add at the RF pins is the phase lag of its
+      transconductance (-30 degrees at 3.1 GHz at L 0.5, -10 at L 0.25), which moves the input
+      admittance but not the noise.  Reverted; MP went to L 0.25 for S11 (code 7: -8.8 to
+      -9.9 dB) with no noise change at equal frequency.
+   2. M1 from W 80 to W 120 and the ID1 resistor shorter (2.2 mA): 4.58 dB (tank at 2.8 GHz).
+      More gm1 lowers the M1 term more than the larger ID1 noise current raises its own.  Kept.
+   3. vxref 11 % higher (0.50 V at tt) with the ID1 resistor longer in proportion: 4.46 dB.  At
+      res low vxref is 13 % lower than at res high, so the resistor is smaller for the same
+      current and its term Rs/R larger (with only the resistor corner switched to high the deck
+      read 0.31 dB less; the cap corner moved it 0.03 dB).  Higher vxref
+      is limited by M1's gate at ss_hot (1.46 V, where the CMFB's DC loop gain falls to 30).
+      Kept, with the CMFB output stage at 80 uA.
+   4. CCC from 2 to 5 pF (four 25 um units): 4.44 dB.  Kept.
+
+   Also measured and not kept: M1 as nfet_01v8_lvt (4.32 dB at ss_hot, worse than 4.19), M1 at
+   L 0.18 (+0.3 dB), less M1 current (+0.2 to +0.9 dB), a wider ID1 switch (no change).  Result on
+   the schematic (run 7): 4.16 dB at ss_hot, target met; 4.44 dB at the crossed corner, under the
+   4.5 dB limit but above the 4.3 dB target.  What is left is the poly corner acting on vxref; a
+   resistor-independent vxref needs a voltage reference, which the design does not have.
+
+F15. Baseband levels not settled at the end of each half
+   conv took its levels from the last ten of 100 LO cycles a half; at tt |I + jQ| still moved
+   0.3-0.6 % between the last two five-cycle averages (the TIA's step response overshoots by
+   about 2 % and decays over some 40 cycles), which read the gain 0.1 dB high.  Fix: 130 cycles a
+   half (0.07 % at tt, 38 CPU-s a run); conv prints level_change_pct in every run.
+
+F16. A repeated time point in a wrdata file
+   One conv run at 130 cycles failed with "the scale does not increase": two time points 1e-16 s
+   apart printed alike with wrdata's nine digits.  Fix: benches/measure.py drops a row whose time
+   repeats the previous one and still fails on a time that goes back (tests for both).

@@ -15,7 +15,4 @@ xtank toutp toutn b2 b1 b0 vdd vss tank
 xcoil coutp coutn vdd coil
 * tank bus: coil ends, array and LNA drains in a row (stays when the leaves are drawn)
 xbus  outp outn toutp toutn coutp coutn vss wl_bus
-* port-net wiring estimates of the schematic leaves (dropped when a leaf is drawn and extracted)
-xwl_lna  rfp rfn outp outn vbp vbn_id1 vbpc vxref cmo cmg en vss wl_lna
-xwl_tank toutp toutn b2 b1 b0 vss wl_tank
 .ends frontend

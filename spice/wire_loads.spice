@@ -3,31 +3,6 @@
 * lengths a compact floor plan gives.  One subcircuit per leaf holds the capacitance of that
 * leaf's own wiring on its port nets; it is dropped when the leaf is drawn, because extraction
 * then gives that wiring.  wl_top is the wiring between the blocks and stays.
-.subckt wl_lna rfp rfn outp outn vbp vbn_id1 vbpc vxref cmo cmg en vss
-* RF nets join M1 sources, ID1 drains, CCC and MP drains: about 150 um of wide metal each
-Crfp rfp vss 25f
-Crfn rfn vss 25f
-* tank nets join the M2 drains and the MP coupling caps
-Coutp outp vss 20f
-Coutn outn vss 20f
-Cvbp vbp vss 5f
-Cvbn_id1 vbn_id1 vss 5f
-Cvbpc vbpc vss 3f
-Cvxref vxref vss 3f
-Ccmo cmo vss 3f
-Ccmg cmg vss 5f
-Cen en vss 2f
-.ends wl_lna
-
-.subckt wl_tank outp outn b2 b1 b0 vss
-* top-plate bus of the MIM array, about 120 um a side
-Coutp outp vss 20f
-Coutn outn vss 20f
-Cb2 b2 vss 2f
-Cb1 b1 vss 2f
-Cb0 b0 vss 2f
-.ends wl_tank
-
 .subckt wl_mixer outp outn lo0 lo90 lo180 lo270 ip in qp qn vcm vss
 Coutp outp vss 5f
 Coutn outn vss 5f

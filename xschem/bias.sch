@@ -95,13 +95,13 @@ C {devices/lab_pin.sym} 220 570 0 0 {name=l50 lab=vbn_id1}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l52 lab=vss}
 
-T {MP bias: 60 uA (MN2, W 24) plus a 27.5 uA leg (MN3, W 11, through SL, on when b2 = 0) into MPM (L 0.25, W 5 = MP/2, same finger as MP): g 0.37-0.45 over the codes at tt with the tank bus resistance in; the leg makes up the coil's lower Rp at codes 0-3} 0 710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN2 W=24 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MP bias: 62.5 uA (MN2, W 25) plus a 30 uA leg (MN3, W 12, through SL, on when b2 = 0) into MPM (L 0.25, W 5 = MP/2, same finger as MP): g 0.37-0.45 over the codes at tt with the tank bus resistance in; the leg makes up the coil's lower Rp at codes 0-3} 0 710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN2 W=25 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=vbn}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l67 lab=vbp_mp}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l68 lab=vss}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MN3 W=11 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MN3 W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l70 lab=vbn}
 C {devices/lab_pin.sym} 220 770 0 0 {name=l71 lab=leg}
 C {devices/lab_pin.sym} 220 830 0 0 {name=l72 lab=vss}

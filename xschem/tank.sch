@@ -13,24 +13,24 @@ C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 T {tank: 3-bit binary switched MIM array across the coil (outp/outn at vdd DC via the coil).} -400 -200 0 0 0.2 0.2 {}
 T {Bit bk = 0 switches its capacitance IN (code 0 = lowest band, code 7 = highest).} -400 -180 0 0 0.2 0.2 {}
-T {Unit MIM 9.35 um square (about 181 fF); per side 1 / 2 / 4 units (1.27 pF on at tt); off about 0.19 of on (MIM in series with the switch junction).} -400 -160 0 0 0.2 0.2 {}
-T {A fixed MIM per side narrows the range: code 7 near 2.80 GHz at ss, code 0 near 1.81 GHz at ff_cold (peaks per code and corner: doc/datasheet.rst).} -400 -140 0 0 0.2 0.2 {}
+T {Unit MIM 9.7 um square (about 194 fF): with no fixed MIM, 7 units a side hold code 0 at or below 1.80 GHz at ff_cold once extracted.} -400 -160 0 0 0.2 0.2 {}
+T {Off, a unit is its MIM in series with the switch junctions and the drawn finger coupling (about 1.2 fF per finger, counted twice differentially): off is about 0.13 of on here and 0.25 drawn (ss_hot), and the switch width sets both the range and the on-state Q.} -400 -140 0 0 0.2 0.2 {}
 T {unit b2 (weight 4)} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CP2 model=cap_mim_m3_1 W=9.35 L=9.35 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CP2 model=cap_mim_m3_1 W=9.7 L=9.7 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=outp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=ip2}
-T {4 units, about 725 fF} 10 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 0 0 0 {name=CN2 model=cap_mim_m3_1 W=9.35 L=9.35 MF=4 spiceprefix=X}
+T {4 units, about 776 fF} 10 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 0 0 0 {name=CN2 model=cap_mim_m3_1 W=9.7 L=9.7 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l3 lab=outn}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l4 lab=in2}
 T {mirror of CP for outn} 130 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 160 0 0 {name=MS2 W=352 L=0.15 nf=44 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 160 0 0 {name=MS2 W=297 L=0.15 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 40 160 0 0 {name=l5 lab=g2}
 C {devices/lab_pin.sym} 80 130 0 0 {name=l6 lab=ip2}
 C {devices/lab_pin.sym} 80 190 0 0 {name=l7 lab=in2}
 C {devices/lab_pin.sym} 80 160 0 0 {name=l8 lab=vss}
-T {W=352 in 44 x 8 um, L=0.15: Ron about 2.5 ohm at tt, so the bit's Q stays above about 45 at 2.8 GHz;} 90 200 0 0 0.2 0.2 {}
-T {its junctions set the off capacitance (off/on at most 0.2); width scales with the bit weight, 88 um a unit} 90 215 0 0 0.2 0.2 {}
+T {lvt, W=297 in 36 x 8.25 um, L=0.15: Ron about 2.9 ohm at tt; lvt for about 10 % less off capacitance and 4 % less Ron than nfet_01v8;} 90 200 0 0 0.2 0.2 {}
+T {74.25 um a unit (9 fingers of 8.25 um): a tenth finger a unit would lower code 7 by about 60 MHz once drawn and raise the LNA loop gain at code 0 by under 1 %} 90 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 160 0 0 {name=RP2 W=0.35 L=19.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 130 0 0 {name=l9 lab=ip2}
 C {devices/lab_pin.sym} 300 190 0 0 {name=l10 lab=pl2}
@@ -64,21 +64,21 @@ C {devices/lab_pin.sym} 320 470 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 320 440 0 0 {name=l30 lab=vss}
 T {plate-pull inverter: plates to 0 when in, to vdd when out; drives two 20k loads} 330 400 0 0 0.2 0.2 {}
 T {unit b1 (weight 2)} 1200 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CP1 model=cap_mim_m3_1 W=9.35 L=9.35 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CP1 model=cap_mim_m3_1 W=9.7 L=9.7 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l31 lab=outp}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l32 lab=ip1}
-T {2 units, about 362 fF} 1210 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 0 0 0 {name=CN1 model=cap_mim_m3_1 W=9.35 L=9.35 MF=2 spiceprefix=X}
+T {2 units, about 388 fF} 1210 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 0 0 0 {name=CN1 model=cap_mim_m3_1 W=9.7 L=9.7 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l33 lab=outn}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l34 lab=in1}
 T {mirror of CP for outn} 1330 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 160 0 0 {name=MS1 W=176 L=0.15 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 160 0 0 {name=MS1 W=148.5 L=0.15 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1240 160 0 0 {name=l35 lab=g1}
 C {devices/lab_pin.sym} 1280 130 0 0 {name=l36 lab=ip1}
 C {devices/lab_pin.sym} 1280 190 0 0 {name=l37 lab=in1}
 C {devices/lab_pin.sym} 1280 160 0 0 {name=l38 lab=vss}
-T {W=176 in 22 x 8 um, L=0.15: Ron about 5 ohm at tt (half the MSB switch);} 1290 200 0 0 0.2 0.2 {}
-T {off/on as the MSB unit (at most 0.2)} 1290 215 0 0 0.2 0.2 {}
+T {lvt, W=148.5 in 18 x 8.25 um, L=0.15: Ron about 5.8 ohm at tt (half the MSB switch);} 1290 200 0 0 0.2 0.2 {}
+T {off/on as the MSB unit} 1290 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 160 0 0 {name=RP1 W=0.35 L=19.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 130 0 0 {name=l39 lab=ip1}
 C {devices/lab_pin.sym} 1500 190 0 0 {name=l40 lab=pl1}
@@ -112,21 +112,21 @@ C {devices/lab_pin.sym} 1520 470 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1520 440 0 0 {name=l60 lab=vss}
 T {plate-pull inverter: plates to 0 when in, to vdd when out; drives two 20k loads} 1530 400 0 0 0.2 0.2 {}
 T {unit b0 (weight 1)} 2400 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CP0 model=cap_mim_m3_1 W=9.35 L=9.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CP0 model=cap_mim_m3_1 W=9.7 L=9.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l61 lab=outp}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=l62 lab=ip0}
-T {1 unit, about 181 fF} 2410 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 0 0 0 {name=CN0 model=cap_mim_m3_1 W=9.35 L=9.35 MF=1 spiceprefix=X}
+T {1 unit, about 194 fF} 2410 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 0 0 0 {name=CN0 model=cap_mim_m3_1 W=9.7 L=9.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l63 lab=outn}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l64 lab=in0}
 T {mirror of CP for outn} 2530 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2460 160 0 0 {name=MS0 W=88 L=0.15 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 160 0 0 {name=MS0 W=74.25 L=0.15 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2440 160 0 0 {name=l65 lab=g0}
 C {devices/lab_pin.sym} 2480 130 0 0 {name=l66 lab=ip0}
 C {devices/lab_pin.sym} 2480 190 0 0 {name=l67 lab=in0}
 C {devices/lab_pin.sym} 2480 160 0 0 {name=l68 lab=vss}
-T {W=88 in 11 x 8 um, L=0.15: Ron about 10 ohm at tt (a quarter of the MSB switch);} 2490 200 0 0 0.2 0.2 {}
-T {off/on as the MSB unit (at most 0.2)} 2490 215 0 0 0.2 0.2 {}
+T {lvt, W=74.25 in 9 x 8.25 um, L=0.15: Ron about 11.6 ohm at tt (a quarter of the MSB switch);} 2490 200 0 0 0.2 0.2 {}
+T {off/on as the MSB unit} 2490 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 160 0 0 {name=RP0 W=0.35 L=19.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2700 130 0 0 {name=l69 lab=ip0}
 C {devices/lab_pin.sym} 2700 190 0 0 {name=l70 lab=pl0}
@@ -159,10 +159,3 @@ C {devices/lab_pin.sym} 2720 410 0 0 {name=l88 lab=pl0}
 C {devices/lab_pin.sym} 2720 470 0 0 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 2720 440 0 0 {name=l90 lab=vss}
 T {plate-pull inverter: plates to 0 when in, to vdd when out; drives two 20k loads} 2730 400 0 0 0.2 0.2 {}
-T {fixed MIM per side, 7.8 um square (about 127 fF), bottom plate on vss: lowers code 7 from 2.87 to 2.80 GHz at ss_hot} 3200 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CFP model=cap_mim_m3_1 W=7.8 L=7.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3200 -30 0 0 {name=l91 lab=outp}
-C {devices/lab_pin.sym} 3200 30 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 0 0 0 {name=CFN model=cap_mim_m3_1 W=7.8 L=7.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -30 0 0 {name=l93 lab=outn}
-C {devices/lab_pin.sym} 3320 30 0 0 {name=l94 lab=vss}
