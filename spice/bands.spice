@@ -9,21 +9,21 @@
 * Codes: for each band the code whose tank response |v(tank)/v(source EMF)| is greatest in the
 * worst case over the corners tt, ss_hot, ss_cold, ff_cold and the band's two edges; band 0 the code
 * whose typical peak is nearest 2.30 GHz.  Chosen by benches/bandtable.py from the tune bench's
-* data (schematic, every leaf from its xschem netlist), run 7 of doc/runs.rst:
+* data with the LNA and the tank extracted from their layouts, run 7 of doc/runs.rst:
 *   tank peak / GHz  code:  0      1      2      3      4      5      6      7
-*     tt                   1.710  1.795  1.896  2.014  2.162  2.343  2.581  2.907
-*     ss_hot               1.614  1.697  1.794  1.909  2.055  2.234  2.471  2.803
-*     ss_cold              1.614  1.696  1.794  1.910  2.056  2.235  2.474  2.808
-*     ff_cold              1.815  1.903  2.006  2.127  2.277  2.459  2.694  3.010
+*     tt                   1.675  1.753  1.846  1.958  2.097  2.263  2.491  2.801
+*     ss_hot               1.587  1.664  1.757  1.869  2.008  2.178  2.415  2.746
+*     ss_cold              1.587  1.664  1.757  1.870  2.010  2.180  2.418  2.750
+*     ff_cold              1.770  1.848  1.941  2.053  2.189  2.349  2.567  2.854
 *   worst |v(tank)/v(source)| over corners and edges / dB, code 0..7 (chosen code marked *):
-*     33   5.1   8.0  12.1  12.2*  9.2   7.0   5.1   3.1
-*     34   2.9   5.4   8.7  13.2* 12.0   9.0   6.7   4.5
-*     36   3.6   6.2   9.7  13.2*  9.9   7.5   5.5   3.5
-*     37   4.9   7.8  11.7  12.5*  9.4   7.2   5.2   3.3
-*     38  -3.7  -2.3  -0.6   1.5   4.4   8.5  15.2* 12.5
-*     39   5.1   8.0  12.1*  11.5  8.8   6.6   4.8   2.9
-*     40  -1.9  -0.3   1.7   4.3   8.0  13.5* 11.6   8.3
-.param code_b0=5 code_b33=3 code_b34=3 code_b36=3 code_b37=3 code_b38=6 code_b39=2 code_b40=5
+*     33   4.3   6.9  10.5  14.4* 10.9   8.3   5.9   3.5
+*     34   2.2   4.4   7.4  11.6  14.3* 10.7   7.8   5.0
+*     36   2.9   5.2   8.3  12.8* 11.7   8.9   6.4   3.9
+*     37   4.0   6.6  10.2  14.8* 11.2   8.5   6.1   3.6
+*     38  -4.2  -2.9  -1.2   0.8   3.5   7.2  13.7  15.1*
+*     39   4.3   6.9  10.5  13.6* 10.3   7.9   5.6   3.3
+*     40  -2.4  -0.9   1.0   3.4   6.8  11.8  14.0*  9.5
+.param code_b0=5 code_b33=3 code_b34=4 code_b36=3 code_b37=3 code_b38=7 code_b39=3 code_b40=6
 .param band_code = 'band==33 ? code_b33 : band==34 ? code_b34 : band==36 ? code_b36 :
 + band==37 ? code_b37 : band==38 ? code_b38 : band==39 ? code_b39 : band==40 ? code_b40 : code_b0'
 .param band_flo_lo = 'band==33 ? 1.900e9 : band==34 ? 2.010e9 : band==36 ? 1.930e9 :
