@@ -2,7 +2,7 @@
 
 Each deck runs its analyses and writes its vectors with ngspice's `wrdata` into its run folder
 ($SIGNOFF_DIR); `python3 benches/measure.py BENCH` reads them there and prints the bench's figures
-as `name = number`.  The definitions are those of shared/architecture.md, "Benches":
+as `name = number`.  The definitions (doc/benches.rst):
 
   tune     per code the peak of |v(tank)/v(source)|; S11 = (Zin - 100)/(Zin + 100) at that peak;
            f_low_ghz (code 0), f_high_ghz (code 7), s11_worst_db (worst over the codes)
@@ -17,10 +17,12 @@ as `name = number`.  The definitions are those of shared/architecture.md, "Bench
            lo_window_pct, lo_on_pct: share of the period the lo0 switch gate is above vdd/2, and
            more than 0.45 V above the switch's channel (last ten cycles); level_change_pct:
            the larger change of |I + jQ| between the last two five-cycle averages of a half
-  startup  ring_mv: worst peak-to-peak tank voltage in the last 20 ns of each code;
-           cm_error_mv: worst |common mode - target| averaged over 5 ns before each checkpoint
-           (680 ns LO stopped, 850 ns LO running, 1030 ns after the forced latch), and the worst
-           at each checkpoint as cm_error_lo_stopped_mv, _lo_running_mv, _after_latch_mv
+  startup  per code a start-up of its own (times from startup_params.txt): ring_mv, the worst
+           peak-to-peak tank voltage in the last 20 ns of each code's slot; lna_settle_ns, the
+           worst over codes of the last time after en that the LNA input common mode is more
+           than 10 mV from vxref; cm_error_kick_mv, the worst |common mode - target| at the kick
+           instants; cm_error_lo_stopped_mv, _lo_running_mv, _after_latch_mv, the worst averaged
+           over 5 ns before each of those checkpoints; cm_error_mv, the worst of them all
 
 Any missing, short or garbled file, a loop that never crosses 0 dB, or a peak at the edge of the
 sweep is an error: the script prints why on stderr and exits 1, and prints no figure.
@@ -321,27 +323,93 @@ def conv(run: Path) -> dict[str, float]:
 LVT_ON_V = 0.45
 
 
-STARTUP_CODE_WINDOWS = [(240e-9 + 60e-9 * k, 260e-9 + 60e-9 * k) for k in range(8)]
-STARTUP_CHECKPOINTS = (680e-9, 850e-9, 1030e-9)
+# ---------------------------------------------------------------------------------------------
+# start-up
+# ---------------------------------------------------------------------------------------------
+STARTUP_CODES = 8
+STARTUP_RING_WINDOW = 20e-9     # last part of each slot in which the tank must be quiet
+STARTUP_CM_WINDOW = 5e-9        # averaging window before each checkpoint
+STARTUP_LNA_TOL = 10e-3         # LNA input common mode settled: within 10 mV of vxref
+STARTUP_CHECKPOINTS = ("lo_stopped", "lo_running", "after_latch")
+
+
+def value_at(time: np.ndarray, y: np.ndarray, tx: float) -> float:
+    """y at the instant tx, interpolated; tx must lie inside the record."""
+    tol = 1e-6 * abs(tx)
+    if not (time[0] - tol <= tx <= time[-1] + tol):
+        raise MeasureError(f"instant {tx:.4g} s is outside the record "
+                           f"{time[0]:.4g}..{time[-1]:.4g} s")
+    return float(np.interp(tx, time, y))
+
+
+def settle_time(time: np.ndarray, y: np.ndarray, t0: float, t1: float, tol: float) -> float:
+    """Last time in [t0, t1] at which |y| > tol, less t0, the crossing placed by linear
+    interpolation; 0 if |y| <= tol all through.  Still outside at t1 is an error: the settling
+    time is then not in the record."""
+    t0, t1 = _inside(time, t0, t1)
+    inside = (time > t0) & (time < t1)
+    tt = np.concatenate(([t0], time[inside], [t1]))
+    yy = np.abs(np.concatenate(([np.interp(t0, time, y)], y[inside], [np.interp(t1, time, y)])))
+    out = np.nonzero(yy > tol)[0]
+    if out.size == 0:
+        return 0.0
+    i = int(out[-1])
+    if i == yy.size - 1:
+        raise MeasureError(f"still {yy[-1] * 1e3:.3g} mV (more than {tol * 1e3:.3g} mV) "
+                           f"at {t1:.4g} s: not settled in {t0:.4g}..{t1:.4g} s")
+    w = (yy[i] - tol) / (yy[i] - yy[i + 1])
+    return float(tt[i] + w * (tt[i + 1] - tt[i]) - t0)
+
+
+def startup_schedule(path: Path) -> dict[str, float]:
+    """The deck's schedule: en_K, kick_K, end_K for each code K and the three checkpoints, in
+    the order en < kick < start of the ring window, one slot after another."""
+    names = tuple(f"{n}_{k}" for k in range(STARTUP_CODES) for n in ("en", "kick", "end"))
+    p = read_params(path, names + STARTUP_CHECKPOINTS)
+    prev = 0.0
+    for k in range(STARTUP_CODES):
+        en, kick, end = p[f"en_{k}"], p[f"kick_{k}"], p[f"end_{k}"]
+        if not prev <= en < kick < end - STARTUP_RING_WINDOW:
+            raise MeasureError(f"{path}: slot {k} out of order (en {en:.4g}, kick {kick:.4g}, "
+                               f"end {end:.4g} s after {prev:.4g} s)")
+        prev = end
+    lo_stopped, lo_running, after_latch = (p[n] for n in STARTUP_CHECKPOINTS)
+    if not prev <= lo_stopped < lo_running < after_latch:
+        raise MeasureError(f"{path}: checkpoints out of order")
+    return p
 
 
 def startup(run: Path) -> dict[str, float]:
+    p = startup_schedule(run / "startup_params.txt")
     t, (vt, elna, etia, etqa) = read_wrdata(run / "startup.dat", "rrrr")
-    ring = 0.0
-    for k, (t0, t1) in enumerate(STARTUP_CODE_WINDOWS):
-        pp = window_pp(t, vt, t0, t1) * 1e3
-        print(f"code {k}: tank peak-to-peak {pp:.4g} mV in the last 20 ns")
-        ring = max(ring, pp)
+    ring, settle, kick_err = 0.0, 0.0, 0.0
+    for k in range(STARTUP_CODES):
+        en, kick, end = p[f"en_{k}"], p[f"kick_{k}"], p[f"end_{k}"]
+        pp = window_pp(t, vt, end - STARTUP_RING_WINDOW, end) * 1e3
+        try:
+            ts = settle_time(t, elna, en, end, STARTUP_LNA_TOL) * 1e9
+        except MeasureError as err:
+            raise MeasureError(f"code {k}: LNA input common mode {err}") from None
+        errs = [abs(value_at(t, e, kick)) * 1e3 for e in (elna, etia, etqa)]
+        print(f"code {k}: LNA input settled {ts:.1f} ns after en; at the kick "
+              f"({(kick - en) * 1e9:.1f} ns after en) LNA input {errs[0]:.2f} mV, "
+              f"TIA I {errs[1]:.2f} mV, TIA Q {errs[2]:.2f} mV; tank peak-to-peak {pp:.4g} mV "
+              f"in the last 20 ns")
+        ring, settle, kick_err = max(ring, pp), max(settle, ts), max(kick_err, *errs)
     per_checkpoint = []
-    for tc in STARTUP_CHECKPOINTS:
-        errs = [abs(window_mean(t, e, tc - 5e-9, tc)) * 1e3 for e in (elna, etia, etqa)]
-        print(f"checkpoint {tc * 1e9:.0f} ns: LNA input {errs[0]:.2f} mV, "
+    for name in STARTUP_CHECKPOINTS:
+        tc = p[name]
+        errs = [abs(window_mean(t, e, tc - STARTUP_CM_WINDOW, tc)) * 1e3
+                for e in (elna, etia, etqa)]
+        print(f"checkpoint {name} ({tc * 1e9:.1f} ns): LNA input {errs[0]:.2f} mV, "
               f"TIA I {errs[1]:.2f} mV, TIA Q {errs[2]:.2f} mV")
         per_checkpoint.append(max(errs))
-    return {"ring_mv": ring, "cm_error_mv": max(per_checkpoint),
+    return {"ring_mv": ring, "cm_error_mv": max(kick_err, *per_checkpoint),
+            "cm_error_kick_mv": kick_err,
             "cm_error_lo_stopped_mv": per_checkpoint[0],
             "cm_error_lo_running_mv": per_checkpoint[1],
-            "cm_error_after_latch_mv": per_checkpoint[2]}
+            "cm_error_after_latch_mv": per_checkpoint[2],
+            "lna_settle_ns": settle}
 
 
 BENCHES = {"tune": tune, "fbloop": fbloop, "lnacm": lnacm, "tiastab": tiastab,

@@ -314,44 +314,184 @@ def test_conv_short_record(tmp_path):
 
 
 # --- start-up -------------------------------------------------------------------------------
-def make_startup(tmp, ring_amp, errs):
-    t = np.linspace(0, 1030e-9, 206001)
+# A schedule of eight slots 300 ns apart: en 20 ns into a slot, the kick 200 ns after en, the
+# slot's end 80 ns after the kick; then the three checkpoints.  Grid 50 ps, so every instant
+# below falls on a sample.
+SU_STEP = 50e-12
+SU_SLOT, SU_T0 = 300e-9, 100e-9
+SU_FRING = 2.5e9                       # samples land on the peaks: pp = 2 x amplitude
+
+
+def su_times(k):
+    start = SU_T0 + k * SU_SLOT
+    return start, start + 20e-9, start + 220e-9, start + 300e-9      # start, en, kick, end
+
+
+SU_CHECKS = {"lo_stopped": su_times(7)[3], "lo_running": su_times(7)[3] + 160e-9,
+             "after_latch": su_times(7)[3] + 340e-9}
+
+
+def su_params(overrides=None, drop=()):
+    p = {}
+    for k in range(8):
+        _, en, kick, end = su_times(k)
+        p.update({f"en_{k}": en, f"kick_{k}": kick, f"end_{k}": end})
+    p.update(SU_CHECKS)
+    p.update(overrides or {})
+    return "".join(f"{n} = {v!r}\n" if isinstance(v, float) else f"{n} = {v}\n"
+                   for n, v in p.items() if n not in drop)
+
+
+def make_startup(tmp, ring=None, settle=None, kick=None, checks=None, tend=None):
+    """ring[k]: amplitude (V) of the tank ring in the last 20 ns of slot k, ten times that
+    before; settle[k]: the LNA input leaves 50 mV for kick[k][0] through a 1 ns ramp that
+    starts settle[k] after en; kick[k] = (LNA, TIA I, TIA Q) errors (V) held from 10 ns before
+    the kick to the kick, with 100 mV just after it; checks[name] = the three errors (V) held
+    over the 5 ns before each checkpoint, with 80 mV on the TIAs in the 5 ns before that."""
+    ring = ring or [1e-4] * 8
+    settle = settle or [100e-9] * 8
+    kick = kick or [(2e-3, 3e-3, 4e-3)] * 8
+    checks = checks or {n: (1e-3, 1e-3, 1e-3) for n in SU_CHECKS}
+    tend = tend or SU_CHECKS["after_latch"]
+    t = np.arange(int(round(tend / SU_STEP)) + 1) * SU_STEP
     vt = np.zeros(t.size)
-    for k, amp in enumerate(ring_amp):
-        tk = 208e-9 + 60e-9 * k
-        on = t >= tk
-        vt[on] += amp * np.exp(-(t[on] - tk) / 10e-9) * np.sin(2 * np.pi * 2e9 * (t[on] - tk))
-    cols = [vt] + [np.full(t.size, e) for e in errs]
-    write_wrdata(tmp / "startup.dat", t, cols)
-    return t, vt
+    e = [np.full(t.size, 1e-3) for _ in range(3)]
+    for k in range(8):
+        start, en, tk, end = su_times(k)
+        a = (t > tk) & (t <= end)
+        amp = np.where(t >= end - 20e-9, ring[k], 10 * ring[k])
+        vt[a] = (amp * np.sin(2 * np.pi * SU_FRING * (t - tk)))[a]
+        # before en the circuit is off: large errors that no checkpoint may see
+        off = (t > start + SU_STEP / 2) & (t < en - SU_STEP / 2)
+        for x in e:
+            x[off] = -0.3
+        # the LNA input: inside 10 mV for 5 ns after en, then 50 mV, then the ramp to its value
+        ta = en + settle[k]
+        e[0][(t >= en) & (t < en + 5e-9)] = 0.0
+        e[0][(t >= en + 5e-9) & (t < ta)] = 0.05
+        ramp = (t >= ta) & (t < ta + 1e-9)
+        e[0][ramp] = 0.05 + (kick[k][0] - 0.05) * (t[ramp] - ta) / 1e-9
+        e[0][(t >= ta + 1e-9) & (t <= end + SU_STEP / 2)] = kick[k][0]
+        hold = (t >= tk - 10e-9) & (t <= tk + 0.01e-9)
+        after = (t > tk + 0.01e-9) & (t < tk + 3e-9)
+        for j in (1, 2):
+            e[j][hold] = kick[k][j]
+            e[j][after] = 0.1
+    for name, tc in SU_CHECKS.items():
+        w = (t >= tc - 5e-9 - 1e-15) & (t <= tc + 1e-15)
+        before = (t >= tc - 10e-9) & (t < tc - 5e-9 - 1e-15)
+        for j, (x, v) in enumerate(zip(e, checks[name])):
+            if j:
+                x[before] = 0.08
+            x[w] = v
+    write_wrdata(tmp / "startup.dat", t, [vt] + e)
+    (tmp / "startup_params.txt").write_text(su_params())
+    return t
+
+
+def su_settle(k, settle, final):
+    """Settling time of the record above: the ramp from 50 mV to `final` crosses 10 mV."""
+    return settle[k] + 1e-9 * (0.05 - 0.01) / (0.05 - final)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_startup_known(tmp_path, order):
-    amps = list(np.linspace(0.01, 0.08, 8))[::order]
-    errs = (0.003, -0.030, 0.012)                      # a negative error counts by its size
-    t, vt = make_startup(tmp_path, amps, errs)
+    ring = list(np.linspace(1e-5, 8e-5, 8))[::order]
+    settle = list(np.linspace(100e-9, 170e-9, 8))[::order]
+    kick = [(1e-3 * (k + 1), 2e-3, 3e-3) for k in range(8)][::order]
+    checks = {"lo_stopped": (1e-3, 5e-3, 2e-3), "lo_running": (1e-3, 2e-3, 6e-3),
+              "after_latch": (7e-3, 2e-3, 2e-3)}
+    make_startup(tmp_path, ring, settle, kick, checks)
     fig = measure.startup(tmp_path)
-    expect = 0.0
-    for k in range(8):
-        w = (t >= 240e-9 + 60e-9 * k) & (t <= 260e-9 + 60e-9 * k)
-        expect = max(expect, (vt[w].max() - vt[w].min()) * 1e3)
-    assert math.isclose(fig["ring_mv"], expect, rel_tol=1e-9)
-    assert math.isclose(fig["cm_error_mv"], 30.0, rel_tol=1e-9)
-    assert math.isclose(fig["cm_error_after_latch_mv"], 30.0, rel_tol=1e-9)
+    assert fig["ring_mv"] == pytest.approx(2 * 8e-5 * 1e3, rel=1e-6)
+    worst = max(range(8), key=lambda k: settle[k])
+    assert fig["lna_settle_ns"] == pytest.approx(su_settle(worst, settle, kick[worst][0]) * 1e9,
+                                                 abs=1e-3)
+    assert fig["cm_error_kick_mv"] == pytest.approx(8.0, rel=1e-6)
+    assert fig["cm_error_lo_stopped_mv"] == pytest.approx(5.0, rel=1e-6)
+    assert fig["cm_error_lo_running_mv"] == pytest.approx(6.0, rel=1e-6)
+    assert fig["cm_error_after_latch_mv"] == pytest.approx(7.0, rel=1e-6)
+    assert fig["cm_error_mv"] == pytest.approx(8.0, rel=1e-6)
 
 
-def test_startup_checkpoints_apart(tmp_path):
-    # errors that differ by checkpoint land in their own figures, and the worst is the largest
-    t = np.linspace(0, 1030e-9, 103001)
-    vt = np.zeros(t.size)
-    etia = np.where(t < 700e-9, 0.040, np.where(t < 900e-9, -0.010, 0.020))
-    write_wrdata(tmp_path / "startup.dat", t, [vt, np.zeros(t.size), etia, np.zeros(t.size)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_worst_at_a_kick(tmp_path, order):
+    # a TIA that is not settled at one kick fails cm_error_mv though every checkpoint is fine;
+    # a negative error counts by its size, and I and Q in either order
+    kick = [(2e-3, 3e-3, 3e-3)] * 8
+    kick[5] = (2e-3, -0.045, 0.030) if order == 1 else (2e-3, 0.030, -0.045)
+    make_startup(tmp_path, kick=kick)
     fig = measure.startup(tmp_path)
-    assert math.isclose(fig["cm_error_lo_stopped_mv"], 40.0, rel_tol=1e-9)
-    assert math.isclose(fig["cm_error_lo_running_mv"], 10.0, rel_tol=1e-9)
-    assert math.isclose(fig["cm_error_after_latch_mv"], 20.0, rel_tol=1e-9)
-    assert math.isclose(fig["cm_error_mv"], 40.0, rel_tol=1e-9)
+    assert fig["cm_error_kick_mv"] == pytest.approx(45.0, rel=1e-6)
+    assert fig["cm_error_mv"] == pytest.approx(45.0, rel=1e-6)
+    assert fig["cm_error_after_latch_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_checkpoints_apart(tmp_path, order):
+    values = [0.040, -0.010, 0.020][::order]
+    checks = {n: (1e-3, v, 1e-3) for n, v in zip(SU_CHECKS, values)}
+    make_startup(tmp_path, checks=checks)
+    fig = measure.startup(tmp_path)
+    assert fig["cm_error_lo_stopped_mv"] == pytest.approx(abs(values[0]) * 1e3, rel=1e-6)
+    assert fig["cm_error_lo_running_mv"] == pytest.approx(abs(values[1]) * 1e3, rel=1e-6)
+    assert fig["cm_error_after_latch_mv"] == pytest.approx(abs(values[2]) * 1e3, rel=1e-6)
+    assert fig["cm_error_mv"] == pytest.approx(40.0, rel=1e-6)
+
+
+def test_startup_settle_from_en_not_kick(tmp_path):
+    # settled 150 ns after en is 50 ns before the kick: a figure taken from the kick, or from
+    # the first entry into 10 mV (5 ns after en), would read far off
+    make_startup(tmp_path, settle=[150e-9] * 8, kick=[(-4e-3, 1e-3, 1e-3)] * 8)
+    fig = measure.startup(tmp_path)
+    assert fig["lna_settle_ns"] == pytest.approx(su_settle(0, [150e-9], -4e-3) * 1e9, abs=1e-3)
+
+
+def test_startup_lna_never_settles(tmp_path):
+    t = make_startup(tmp_path)
+    _, (vt, elna, etia, etqa) = measure.read_wrdata(tmp_path / "startup.dat", "rrrr")
+    _, en, _, end = su_times(4)
+    elna = elna.copy()
+    elna[(t >= en + 10e-9) & (t <= end + SU_STEP / 2)] = -0.02
+    write_wrdata(tmp_path / "startup.dat", t, [vt, elna, etia, etqa])
+    with pytest.raises(MeasureError, match="code 4"):
+        measure.startup(tmp_path)
+
+
+def test_startup_missing_data(tmp_path):
+    make_startup(tmp_path)
+    (tmp_path / "startup.dat").unlink()
+    with pytest.raises(MeasureError, match="startup.dat: missing"):
+        measure.startup(tmp_path)
+
+
+def test_startup_missing_schedule(tmp_path):
+    make_startup(tmp_path)
+    (tmp_path / "startup_params.txt").unlink()
+    with pytest.raises(MeasureError, match="startup_params.txt: missing"):
+        measure.startup(tmp_path)
+
+
+@pytest.mark.parametrize("text,match", [
+    (su_params(drop=("kick_3",)), "missing kick_3"),
+    (su_params({"end_5": "abc"}), "not a number"),
+    (su_params({"kick_2": su_times(2)[3] - 10e-9}), "slot 2 out of order"),
+    (su_params({"en_6": su_times(5)[3] - 1e-9}), "slot 6 out of order"),
+    (su_params({"lo_running": SU_CHECKS["lo_stopped"]}), "checkpoints out of order"),
+    (su_params({"after_latch": SU_CHECKS["after_latch"] + 50e-9}), "outside the record"),
+])
+def test_startup_bad_schedule(tmp_path, text, match):
+    make_startup(tmp_path)
+    (tmp_path / "startup_params.txt").write_text(text)
+    with pytest.raises(MeasureError, match=match):
+        measure.startup(tmp_path)
+
+
+def test_startup_short_record(tmp_path):
+    # the record ends before the last checkpoint: an error, not a shorter window
+    make_startup(tmp_path, tend=SU_CHECKS["lo_running"] + 20e-9)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.startup(tmp_path)
 
 
 def test_main_without_run_folder(monkeypatch, capsys):

@@ -37,25 +37,13 @@ C {devices/lab_pin.sym} 1140 0 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1180 -30 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1180 0 0 1 {name=l12 sig_type=std_logic lab=tail}
 T {MP2: matched to MP1} 1100 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 0 0 0 {name=MNF1 W=32 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1660 -30 0 1 {name=l13 sig_type=std_logic lab=x1p}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1660 30 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1660 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {MNF1: fixed ~80 uA of the 120 uA load from vbn (L=1 unit, W 32 so the CMFB share sits at 40 uA with the bias leaf's lines)} 1580 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 0 0 0 {name=MNF2 W=32 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 -30 0 1 {name=l17 sig_type=std_logic lab=x1n}
-C {devices/lab_pin.sym} 2100 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2140 30 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2140 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {MNF2: matched to MNF1} 2060 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=MNL1 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 0 0 0 {name=MNL1 W=36 L=1 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -30 0 1 {name=l21 sig_type=std_logic lab=x1p}
 C {devices/lab_pin.sym} 2580 0 0 0 {name=l22 sig_type=std_logic lab=cmi}
 C {devices/lab_pin.sym} 2620 30 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {MNL1: CMFB share 40 uA (1/3 of load) sets CM loop gain; L=1 for low flicker, small gate keeps cmi pole high} 2540 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNL2 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MNL1: lvt, the whole 120 uA load = 3 x MCD, so no fixed share from vbn sets the CM error and the CMFB can sink twice the load; L=1 for low flicker} 2540 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=MNL2 W=36 L=1 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l25 sig_type=std_logic lab=x1n}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l26 sig_type=std_logic lab=cmi}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l27 sig_type=std_logic lab=vss}
@@ -85,16 +73,16 @@ C {devices/lab_pin.sym} 2100 200 0 0 {name=l42 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2140 170 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2140 200 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {MP3N: matched to MP3P} 2060 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 200 0 0 {name=RZP W=1 L=10.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 200 0 0 {name=RZP W=1 L=13 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2600 170 0 1 {name=l45 sig_type=std_logic lab=x1p}
 C {devices/lab_pin.sym} 2600 230 0 1 {name=l46 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 2580 200 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {RZP: Rz 3.8 k: Miller LHP zero ~90 MHz gives phase lead for the all-switches-off loop} 2540 260 0 0 0.2 0.2 {}
+T {RZP: Rz 4.6 k: Miller LHP zero ~75 MHz gives phase lead for the all-switches-off loop (3.8 k left 60 deg at 85 C, low-resistance poly)} 2540 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CCP model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l48 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l49 sig_type=std_logic lab=op}
 T {CCP: Cc 0.50 pF: GBW = gm1/(2 pi Cc) ~440 MHz; bottom plate on low-Z output} 140 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 680 400 0 0 {name=RZN W=1 L=10.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 680 400 0 0 {name=RZN W=1 L=13 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 680 370 0 1 {name=l50 sig_type=std_logic lab=x1n}
 C {devices/lab_pin.sym} 680 430 0 1 {name=l51 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 660 400 0 0 {name=l52 sig_type=std_logic lab=vss}
@@ -147,31 +135,31 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=CS2 model=cap_mim_m3_1 W=5 L
 C {devices/lab_pin.sym} 200 770 0 1 {name=l77 sig_type=std_logic lab=cms}
 C {devices/lab_pin.sym} 200 830 0 1 {name=l78 sig_type=std_logic lab=fn}
 T {CS2: matched to CS1} 140 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 800 0 0 {name=MCT W=64 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 830 0 1 {name=l79 sig_type=std_logic lab=ctail}
+C {sky130_fd_pr/pfet_01v8.sym} 680 800 0 0 {name=MCTA W=32 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 830 0 1 {name=l79 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 660 800 0 0 {name=l80 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 700 770 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 800 0 1 {name=l82 sig_type=std_logic lab=vdd}
-T {MCT: 80 uA CMFB tail = 8 x vbp unit} 620 860 0 0 0.2 0.2 {}
+T {MCTA: 40 uA half tail = 4 x vbp unit; split in two so RDG degenerates the pair with no DC drop} 620 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 800 0 0 {name=MC1 W=48 L=0.5 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 830 0 1 {name=l83 sig_type=std_logic lab=cmo}
 C {devices/lab_pin.sym} 1140 800 0 0 {name=l84 sig_type=std_logic lab=cms}
-C {devices/lab_pin.sym} 1180 770 0 1 {name=l85 sig_type=std_logic lab=ctail}
-C {devices/lab_pin.sym} 1180 800 0 1 {name=l86 sig_type=std_logic lab=ctail}
-T {MC1: lvt CM sense pair, 40 uA each, wide (near weak inversion) for gm: a 5 uA share error costs only about 7 mV of output common mode; works with gates at 0.5 V} 1100 860 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1180 770 0 1 {name=l85 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 1180 800 0 1 {name=l86 sig_type=std_logic lab=sa}
+T {MC1: lvt CM sense pair, 40 uA each from its own half tail; works with gates at 0.5 V} 1100 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 800 0 0 {name=MC2 W=48 L=0.5 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1660 830 0 1 {name=l87 sig_type=std_logic lab=cdm}
 C {devices/lab_pin.sym} 1620 800 0 0 {name=l88 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1660 770 0 1 {name=l89 sig_type=std_logic lab=ctail}
-C {devices/lab_pin.sym} 1660 800 0 1 {name=l90 sig_type=std_logic lab=ctail}
+C {devices/lab_pin.sym} 1660 770 0 1 {name=l89 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1660 800 0 1 {name=l90 sig_type=std_logic lab=sb}
 T {MC2: reference side, gate on vcm draws no current} 1580 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 800 0 0 {name=MCD W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 800 0 0 {name=MCD W=12 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2140 770 0 1 {name=l91 sig_type=std_logic lab=cmo}
 C {devices/lab_pin.sym} 2100 800 0 0 {name=l92 sig_type=std_logic lab=cmo}
 C {devices/lab_pin.sym} 2140 830 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2140 800 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {MCD: diode matched 1:1 to MNL: 40 uA} 2060 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 800 0 0 {name=MCD2 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MCD: lvt diode 40 uA, 1:3 to MNL, W 12: cmo ~0.6 V (0.76 V before) keeps MC1 out of triode at ff, 85 C, low vcm, and lets the CMFB pull a low output back} 2060 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 800 0 0 {name=MCD2 W=12 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 770 0 1 {name=l95 sig_type=std_logic lab=cdm}
 C {devices/lab_pin.sym} 2580 800 0 0 {name=l96 sig_type=std_logic lab=cdm}
 C {devices/lab_pin.sym} 2620 830 0 1 {name=l97 sig_type=std_logic lab=vss}
@@ -207,3 +195,15 @@ C {devices/lab_pin.sym} 2100 1000 0 0 {name=l116 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 2140 970 0 1 {name=l117 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2140 1000 0 1 {name=l118 sig_type=std_logic lab=vdd}
 T {MUN: off in use; lifts x1n when an input is high} 2060 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1000 0 0 {name=MCTB W=32 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 1030 0 1 {name=l119 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 2580 1000 0 0 {name=l120 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2620 970 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2620 1000 0 1 {name=l122 sig_type=std_logic lab=vdd}
+T {MCTB: matched to MCTA} 2540 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=RDG W=1 L=54 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1170 0 1 {name=l123 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 200 1230 0 1 {name=l124 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l125 sig_type=std_logic lab=vss}
+T {RDG: 18 k between the pair's sources: cuts the sense gm about 3x, so with the 1:3 mirror the CM loop keeps its old gain and phase margin} 140 1260 0 0 0.2 0.2 {}
+T {vbn: no device left on it (the CMFB carries the whole first-stage load); the port stays for the level above} -400 540 0 0 0.2 0.2 {}
