@@ -7,8 +7,9 @@ conv -- HUNRX conversion gain and supply power, whole receiver on transistors, L
 *            levels, each averaged over the last 10 whole LO cycles of each half (the step
 *            cancels DC offset and LO self-mixing)
 * level_change_pct = the larger change of |I + jQ| between the last two five-cycle averages of a
-*            half; 130 LO cycles a half leave it under 0.1 % (100 left 0.3-0.6 %: the TIA's
-*            step response overshoots by 2 % and decays over about 40 cycles)
+*            half.  Each half lasts at least 70 ns (132-184 LO cycles): the TIA's step response
+*            overshoots by 2 % and decays over some 50 ns at ss_hot (130 cycles at 2.62 GHz left
+*            0.44 %)
 * power_mw = vdd x mean supply current (the ibias source is fed from vdd) over the second half
 * Parameters: band (0 = 2.30 GHz at the code nearest it), edge (0 lower, 1 upper band edge).
 * lo_window_pct: the share of the LO period, over the last ten cycles, in which the gate of the
@@ -19,7 +20,7 @@ conv -- HUNRX conversion gain and supply power, whole receiver on transistors, L
 .param band=0 edge=0
 .include benches/common_top.inc
 .include spice/bands.spice
-.param flo=band_flo tlo='1/flo' nhalf=130 thalf='nhalf*tlo' tstop='2*thalf'
+.param flo=band_flo tlo='1/flo' nhalf='ceil(70e-9*flo)' thalf='nhalf*tlo' tstop='2*thalf'
 .param va=4.472e-3
 .param tedge=40p pw='tlo/4-tedge'
 

@@ -3,10 +3,12 @@ Design review
 
 The plan (``architecture.md``) was reviewed before any circuit by reviewers who had no part in
 it, working concrete cases through it (DR1-DR11).  A second review of the plan and the
-specification (R2) came later.  For each finding: the failing case, its severity, the fix (or
-why none), the run or test that covers it, and its status now.  Runs are listed in ``runs.rst``;
-every figure below is from the schematic (every leaf from its xschem netlist, wiring estimates
-from ``spice/wire_loads.spice``) unless it says otherwise.
+specification (R2) came later; a review of the change C1, C2 and the layout plan (CR1-CR4) and a
+review of the first circuit (R3.1-R3.4) followed.  For each finding: the failing case, its
+severity, the fix (or why none), the run or test that covers it, and its status now.  Runs are
+listed in ``runs.rst``; the status figures are from run 7, in which the LNA and the tank are
+extracted from their layouts and the mixer, TIAs and bias are schematics with estimated wiring,
+unless a figure says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +27,7 @@ from ``spice/wire_loads.spice``) unless it says otherwise.
      - 5.5 nH coil; per-side C ratio of at least 2.6; no fixed MIM; unit off capacitance at most
        0.2 of on.
      - tune at every corner: tank_low (worst ff_cold), tank_high (worst ss_hot, ss_cold)
-     - met: code 0 at 1.816 GHz at ff_cold, code 7 at 3.061 GHz at ss_cold (run 6)
+     - met: code 0 at 1.771 GHz at worst (ss_hot_low), code 7 at 2.746 GHz at ss_hot (run 7)
    * - DR2
      - blocker
      - One fixed code per band detunes 5.5-6 % over corners; off the peak the LNA's gain is capped
@@ -34,13 +36,13 @@ from ``spice/wire_loads.spice``) unless it says otherwise.
        band table chosen
        from the tank's response at tt, ss and ff (``spice/bands.spice``).
      - conv, gain_bands: both edges of bands 33, 34, 36-40 at every corner (56 runs)
-     - met: worst 27.0 dB (ss_hot, band 37 upper edge; run 6)
+     - met: worst 26.5 dB (ss_hot_low, band 39 lower edge; run 7)
    * - DR3
      - blocker
      - pfet_01v8 TIA pair at a 0.6 V common mode has no tail headroom at ss_cold.
      - lvt PMOS pairs in the OTA and its CMFB; mixer and TIA common mode 0.5 V.
      - tiastab, startup and conv at ss_cold
-     - met at ss_cold (run 6): TIA margins 84/101 deg, common modes within 15 mV
+     - met at ss_cold (run 7): TIA margins 89/97 deg, common modes within 7.4 mV
    * - DR4
      - serious
      - nfet_01v8 mixer switches at ss_cold: overdrive 0.2 V, conduction 15-17 % of the period.
@@ -48,8 +50,8 @@ from ``spice/wire_loads.spice``) unless it says otherwise.
        ss_cold.
      - conv at ss_cold; conv prints the conduction window at the lo0 switch gate
        (lo_window_pct, lo_on_pct)
-     - gain met at ss_cold, at least 28.4 dB (run 6); conduction window 19-20 % of the period at
-       ss_cold.  The 20 ps edge target is not met: 35 ps rise, 21 ps fall at ss_cold in the
+     - gain met at ss_cold, at least 28.8 dB (run 7); conduction window 20.4 % of the period at
+       ss_cold (run 7).  The 20 ps edge target is not met: 35 ps rise, 21 ps fall at ss_cold in the
        mixer's block bench (failures F5)
    * - DR5
      - serious
@@ -57,7 +59,7 @@ from ``spice/wire_loads.spice``) unless it says otherwise.
      - Two-stage error amplifier (lvt PMOS pair, NMOS common source), lvt cascode M2,
        compensation against the M1 gate pole.
      - lnacm (lna_cm_pm) and startup (startup_bias) at every corner
-     - met: 64.2 deg worst (ff_cold), start-up within 15 mV at ss_cold (run 6)
+     - met: 71.1 deg worst (ff_cold), start-up within 7.4 mV at ss_cold (run 7)
    * - DR6
      - serious
      - g measured only with the mixer loading the tank and the source on; with the LO stopped
@@ -65,7 +67,7 @@ from ``spice/wire_loads.spice``) unless it says otherwise.
      - fbloop in both LO states (g_worst); b2-switched MP leg; start-up with the LO stopped and
        the RF input opened after each kick.
      - fb_low, fb_high, fb_stable, fb_stable_mismatch; startup_ring
-     - met: g 0.352-0.459 at tt, g_worst 0.576 (ff_cold), ring 0.0001 mV (run 6)
+     - met: g 0.367-0.463 at tt, g_worst 0.610 (ff_cold), ring 0.00005 mV (run 7)
    * - DR7
      - serious
      - .noise at 85 C puts the source at 358 K: the noise figure reads low.
@@ -73,7 +75,7 @@ from ``spice/wire_loads.spice``) unless it says otherwise.
        85 C.
      - ``tests/test_nf290.py`` (a noiseless gain stage reads 0 dB, a matched 3 dB pad at 290 K
        reads 3.01 dB, both temperatures); lna_nf
-     - test passes; lna_nf met at 4.44 dB at ss_hot (run 6) after the change C1 (failures F9)
+     - test passes; lna_nf met at 4.32 dB at ss_hot (run 7)
    * - DR8
      - serious
      - The model cannot read device gm from an extracted netlist.
@@ -87,19 +89,21 @@ from ``spice/wire_loads.spice``) unless it says otherwise.
        all off.
      - tiastab: TIA I sees one switch on with lo0 high, TIA Q all off; both see all off with the
        LO low
-     - met: 69.2 deg worst differential, 79.9 common mode, both mixer states (run 6)
+     - met: 64.4 deg worst differential, 72.7 common mode (ss_hot_low), both mixer states (run 7)
    * - DR10
      - serious
      - 61 conv runs at 3 CPU-min each would pass the 30-minute CI aim.
-     - conv in two halves of 100 LO cycles, step T_LO/20, only baseband and supply saved.
+     - conv in two halves of 100 LO cycles (at least 70 ns since run 8, F15), step T_LO/20, only
+       baseband and supply saved.
      - CPU time of one typical conv run; CI's wall time (README)
-     - 14.0 CPU-s for one typical conv run; the whole sign-off 4 min 6 s on 8 cores (run 6)
+     - not met with the core extracted: one conv run about 2.5 CPU-min, the three sign-off runs
+       47 min of wall time on 8 cores (run 7; ``runs.rst``)
    * - DR11
      - minor
      - Budget factors (LNA gain, tank and R_G noise, cascade IIP3, S11).
      - Budgets corrected in the plan.
      - tune, lnanoise, model
-     - S11 met (-7.7 dB worst, run 6); the noise budget was low for SKY130's short channels
+     - S11 met (-7.49 dB worst, run 7); the noise budget was low for SKY130's short channels
        (failures F9); IIP3 needs the model
    * - R2.1
      - serious
@@ -114,7 +118,7 @@ from ``spice/wire_loads.spice``) unless it says otherwise.
        LO last and then repeats from all four TIA outputs tied to vdd.
      - startup at every corner: the project's own rows startup_lo_last and startup_latch, and
        startup_bias
-     - met at every corner: 27.7 mV worst (run 6)
+     - met at every corner: 7.3 mV worst (run 7)
    * - C1
      - change
      - Made while building, from failures F9: the plan's degenerated NMOS sink for ID1 made
@@ -126,5 +130,86 @@ from ``spice/wire_loads.spice``) unless it says otherwise.
        corner.  The bias leaf's ID1 replica became the switch's gate drive (vbn_id1 = vdd with
        en).  CCC 1 to 2 pF, M1 gate feeds 10 to 5 k, CMFB Miller 0.8 to 1.25 pF (F10).
      - lnanoise, tune, lnacm, startup, conv at every corner
-     - measured in runs 5 and 6 (every transistor row met); the change has not yet been through a
-       review by reviewers outside the build, which stays open
+     - reviewed (CR1-CR4 below); every transistor row met in runs 5-7 but lna_nf_crossed
+   * - C2
+     - change
+     - Code 7 peaked at 3.06-3.21 GHz, far above the top band: the highest code served no band,
+       each step was wide, and lna_nf and the worst S11 were taken at 3.1-3.2 GHz.
+     - Array re-centred (failures F13, F18): unit MIMs 1 : 2 : 4, lvt switches, no fixed MIM in
+       the end; code 7 at 2.75-2.85 GHz at ss with both leaves extracted; band table re-chosen
+       (band 38 on code 7).
+     - tune at every corner; tank_high_block in signoff/tank.toml
+     - met: code 7 at 2.746 GHz at ss_hot, code 0 at 1.770 GHz at ff_cold (run 7)
+   * - C3
+     - change
+     - Sizes changed while building, architecture unchanged: M1 W 120, MP at L 0.25 (its
+       transconductance lagged 30 deg at 3 GHz at L 0.5), CCC 5 pF, vxref 0.5 V at tt, LNA CMFB
+       output stage 80 uA and gate feeds 2.5 k, MP bias re-trimmed; the TIA's CMFB carries its
+       whole first-stage load (R3.2).
+     - F14, F17, F19, F20
+     - every bench at every corner
+     - every transistor row met but lna_nf_crossed (run 7)
+   * - CR1
+     - serious
+     - C1 ties the noise figure to the poly corner; at ss, 1.62 V, 85 C with low-resistance poly
+       the ID1 resistor is smaller and lnanoise read 4.78 dB.
+     - The corner kept as ss_hot_low, a corner of every run, with the project's row
+       lna_nf_crossed; M1 wider, vxref higher, CCC larger (F14).
+     - lnanoise at ss_hot_low (lna_nf_crossed)
+     - unmet: 4.59 dB extracted (run 7; 4.39 dB with the LNA a schematic); listed in
+       ``signoff/pending`` after the attempts of F14 and F17
+   * - CR2
+     - serious
+     - C2 alone did not buy the noise margin; 0.1 pF more per RF pin costs about 0.1 dB.
+     - Sensitivity measured (0.05 dB for each 50 fF a pin, ss_hot) and the input wiring drawn
+       within its allowance (about 37 fF a pin); CCC top plate on the RF pin, no metal under the
+       CCCs.
+     - lnanoise with capacitance added at the pins (``runs.rst``); lna_nf extracted
+     - met: lna_nf 4.32 dB at ss_hot with both leaves extracted (run 7)
+   * - CR3
+     - serious
+     - Series resistance in the tank loop was modelled nowhere; 0.5 ohm a side took g at code 0
+       under 1/3.
+     - 0.3 + 0.2 ohm a side of tank bus in ``spice/wire_loads.spice`` (wl_bus, stays after
+       drawing); the array's loop counted by hand in ``layout/tank.tcl`` (0.19 ohm a side at
+       most, bit 0); MP's b2 leg raised.
+     - fbloop with the bus resistance in
+     - met: g at code 0 0.367 at tt (run 7)
+   * - CR4
+     - minor
+     - A block-alone row with bench capacitors would read the bare LC peak 2 % high.
+     - The drawn blocks' rows use the receiver's own benches with only that leaf extracted
+       (signoff/lna.toml, signoff/tank.toml).
+     - lna_cm_pm_block, tank_high_block
+     - met: 71.1 deg (ff_cold), 2.842 GHz (ss_hot) (run 7)
+   * - R3.1
+     - serious
+     - startup kicked codes 0-3 before the LNA's common-mode loop had settled (about 350 ns after
+       en at tt).
+     - A start-up of its own at every code with the kick only once every held common mode is
+       within tolerance (the error at each kick is part of cm_error_mv); the LNA's settling time
+       printed; CMFB output stage from 20 to 80 uA (F20).
+     - startup at every corner
+     - met: LNA settled 250-406 ns after the first en and 119-226 ns after the later ones; at
+       most 7.4 mV of common-mode error at a kick (run 7)
+   * - R3.2
+     - serious
+     - At ff, 1.62 V, 85 C, res and cap low the TIA output common mode sat 66-72 mV from vcm, and
+       290 mV after a forced latch.
+     - The TIA's CMFB carries the whole first-stage load, its sense pair out of triode (F19);
+       the corner kept as the project's rows startup_bias_ff_hot and startup_ring_ff_hot.
+     - startup at ff_cold with vdd 1.62 V and 85 C
+     - met: 2.1 mV (run 7)
+   * - R3.3
+     - serious
+     - lnanoise read 4.78 dB at ss, 1.62 V, 85 C, res and cap low and 4.54 dB at ff, 1.62 V,
+       85 C, res and cap low.
+     - As CR1 and CR2.
+     - lnanoise at ss_hot_low; the crossed-corner sweep (``runs.rst``)
+     - ss_hot_low unmet as CR1; ff, 1.62 V, 85 C, low: see the sweep in ``runs.rst``
+   * - R3.4
+     - minor
+     - conv's Q level still moved about 1 % over the last ten LO cycles of each half.
+     - Each half at least 70 ns (132-184 LO cycles); conv prints level_change_pct (F15).
+     - conv at every corner
+     - met: see run 8 in ``runs.rst``

@@ -113,9 +113,9 @@ F13. Code 7 far above the top band (change C2)
    each code step was wide, and lna_nf and the worst S11 were taken at 3.1-3.2 GHz.  Cause: the
    array's on/off ratio was sized for more capacitance outside it than the front end has.  Fix:
    the array rebuilt from one unit MIM (9.35 um, 1 : 2 : 4 units a side) with a fixed MIM of
-   7.8 um per side, switches scaled to 88 um a unit: code 7 at 2.80 GHz at ss_hot and ss_cold,
-   code 0 at 1.815 GHz at ff_cold (tune, run 7); band table re-chosen by
-   ``benches/bandtable.py``.
+   7.8 um per side, switches scaled to 88 um a unit: on the schematic code 7 at 2.80 GHz at
+   ss_hot and ss_cold, code 0 at 1.815 GHz at ff_cold (``signoff sim ... tune``).  Drawn and
+   extracted, the array landed far lower (F18), and the fixed MIM went again.
 
 F14. Noise margin at the crossed corner (lna_nf, CR1)
    With the first circuit lnanoise read 4.44 dB at ss_hot and 4.78 dB at ss, 1.62 V, 85 C with
@@ -143,18 +143,77 @@ F14. Noise margin at the crossed corner (lna_nf, CR1)
    4. CCC from 2 to 5 pF (four 25 um units): 4.44 dB.  Kept.
 
    Also measured and not kept: M1 as nfet_01v8_lvt (4.32 dB at ss_hot, worse than 4.19), M1 at
-   L 0.18 (+0.3 dB), less M1 current (+0.2 to +0.9 dB), a wider ID1 switch (no change).  Result on
-   the schematic (run 7): 4.16 dB at ss_hot, target met; 4.44 dB at the crossed corner, under the
-   4.5 dB limit but above the 4.3 dB target.  What is left is the poly corner acting on vxref; a
+   L 0.18 (+0.3 dB), less M1 current (+0.2 to +0.9 dB), a wider ID1 switch (no change).  Result
+   (``signoff sim`` of lnanoise, every leaf a schematic, the tank of that time with code 7 at 2.80
+   GHz at ss_hot): 4.16 dB at ss_hot, target met; 4.44 dB at the crossed corner, under the 4.5 dB
+   limit but above the 4.3 dB target.  With the drawn tank extracted and the LNA a schematic
+   (the final tank, a configuration with only its layout): 4.13 and 4.39 dB.  What is left is the poly corner acting on vxref; a
    resistor-independent vxref needs a voltage reference, which the design does not have.
 
 F15. Baseband levels not settled at the end of each half
    conv took its levels from the last ten of 100 LO cycles a half; at tt |I + jQ| still moved
    0.3-0.6 % between the last two five-cycle averages (the TIA's step response overshoots by
-   about 2 % and decays over some 40 cycles), which read the gain 0.1 dB high.  Fix: 130 cycles a
-   half (0.07 % at tt, 38 CPU-s a run); conv prints level_change_pct in every run.
+   about 2 % and decays over some 40 cycles), which read the gain 0.1 dB high.  First fix: 130
+   cycles a half (0.07 % at tt).  With the core extracted, run 7 still showed up to 0.44 % at
+   ss_hot, band 38 upper edge (130 cycles at 2.62 GHz are only 50 ns), and the gain there read
+   0.18 dB high against a run of 210 cycles (0.005 %).  Fix: every half lasts at least 70 ns
+   (132-184 LO cycles); conv prints level_change_pct in every run (run 8).
 
 F16. A repeated time point in a wrdata file
    One conv run at 130 cycles failed with "the scale does not increase": two time points 1e-16 s
    apart printed alike with wrdata's nine digits.  Fix: benches/measure.py drops a row whose time
    repeats the previous one and still fails on a time that goes back (tests for both).
+
+F17. The LNA's noise figure at the crossed corner rises 0.2 dB when drawn
+   With the LNA extracted lnanoise read 4.35 dB at ss_hot and 4.64 dB at ss, 1.62 V, 85 C, res
+   and cap low, about 0.19 dB above the schematic at both (``signoff sim`` of lnanoise in a
+   configuration with only the LNA extracted).  Traced in copies of that run with groups of
+   extracted capacitors removed: the M1 gate nets to ground (57 fF a gate, most of it the CCC
+   bottom plates' substrate capacitance; with the CCC far larger than M1's gate, the gate follows
+   the opposite RF pin, so this counts as pin capacitance) 0.07 dB; couplings between the p and
+   n halves where the common-centroid rows interleave 0.06 dB; the RF nets to the supplies
+   0.03 dB; the cascode nodes 0.03 dB; M1's and M2's own finger metal 0.02 dB.  The input wiring
+   itself came to about 37 fF a pin, inside the 60 fF allowance that the measured sensitivity set
+   (0.05 dB for each 50 fF from a pin to ground, schematic).  Attempts: the straps re-ordered and
+   the core's unit gaps widened in the layout, 0.03 dB back; the ID1 resistors shorter (more
+   current), 0.025 dB back, but S11 at ff_cold with both leaves extracted fell to -7.19 dB, so
+   reverted.  Result with both leaves extracted (run 7): lna_nf 4.32 dB at ss_hot (met), the
+   crossed corner's row 4.59 dB (code 7 at 2.81 GHz), unmet and listed in signoff/pending.
+
+F18. The drawn tank tuned 16 % low
+   The first drawn array (units of 9.35 um, fixed MIM, nfet switches of 88 um a unit) put code 7
+   at 2.366 GHz at ss_hot against 2.803 GHz on the schematic (``signoff sim signoff/tank.toml
+   tune``).  Traced in copies of that run: the extracted devices alone 2.763 GHz; with the kit
+   nfet's own source-drain finger coupling (about 1.2 fF per 8 um finger, between the two inner
+   nodes, so it counts twice in the differential mode) 2.536; with the drawn straps and lines
+   2.366.  Fix: the fixed MIMs removed (about 140 fF at code 7); switches nfet_01v8_lvt, 9
+   fingers of 8.25 um a unit (about 10 % less off capacitance than nfet_01v8 at 4 % less
+   on-resistance); unit MIM 9.7 um so that code 0 stays under 1.80 GHz at ff_cold; strap sheets
+   kept 1 um off the axis and the gate lines between them.  Extracted, the off/on ratio is 0.25
+   (0.13 on the schematic, whose code 7 now lies at 3.6-3.8 GHz, which is why the AC sweeps go to
+   4 GHz).  With both leaves extracted code 7 sits at 2.75 GHz at ss_hot and code 0 at 1.77 GHz
+   at ff_cold (run 7).
+
+F19. The TIA's common mode out of range at ff, 1.62 V, 85 C, res low (R3.2)
+   The project's benches at that corner left the TIA outputs 66 mV from vcm with the LO stopped,
+   72 mV with it running and 290 mV 155 ns after a forced latch (limit 50 mV).  Cause: the CM
+   sense pair MC1 had its drain at the NMOS diode (0.76 V there) and its source at vcm + Vsg, only
+   about 0.83 V with vcm at 0.44 V, so it ran in triode with little gain; after the latch the
+   outputs fell near 0 V where it could not conduct.  The fixed 80 uA share of the first-stage
+   load against the pair's current added 21-28 mV at tt and ff_cold.  Fix: the CMFB carries the
+   whole load (lvt NMOS, 1:3 from an lvt diode that sits near 0.6 V), the sense pair degenerated
+   by 18 k between split tails to keep the loop gain, the Miller zero resistor to 4.6 k.  The
+   start-up errors are now within 8 mV at every corner (startup, ``signoff sim``).
+
+F20. The LNA's common-mode loop slow after en (R3.1)
+   At tt the LNA input sat 0.45 V under vxref from 190 to 330 ns and overshot by 120 mV at 400 ns:
+   the CMFB's output stage (20 uA) slewed the M1 gate network (the CCCs) after the RD switches
+   had pulled the inputs down.  Fix: output stage 80 uA (M2L W 64, M2S W 8): settled within
+   10 mV 204 ns after en instead of 328 ns (a copy of the start-up run at tt), no overshoot.  The
+   gate feeds went from 5 to 2.5 k so the larger CCC's gate pole stays above the loop's
+   crossover.
+
+F21. A MIM over 30 um a side has no drawing
+   The CCC of 40 um a side could not be drawn: the kit's Magic generator for cap_mim_m3_1 stops
+   at 30 um.  Fix: the CCC as four 25 um units (MF = 4 in the schematic, so LVS compares them one
+   to one).

@@ -1,5 +1,5 @@
-"""Draw the datasheet's plots from a sign-off run's data (the figures are the run's, on the
-schematic).  Writes doc/tank_response.png and doc/conv_bands.png.
+"""Draw the datasheet's plots from a sign-off run's data (the LNA and tank extracted from their
+layouts, the other leaves schematics).  Writes doc/tank_response.png and doc/conv_bands.png.
 
     python3 doc/plots.py [RUN_FOLDER]      (default build/signoff/hunrx, from `signoff run`)
 
@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_low")
 BANDS = {33: (1.90, 1.92), 34: (2.010, 2.025), 36: (1.93, 1.99), 37: (1.91, 1.93),
          38: (2.57, 2.62), 39: (1.88, 1.92), 40: (2.30, 2.40)}
 
@@ -66,7 +66,7 @@ def conv_bands(run: Path, out: Path) -> None:
                 if not m:
                     raise SystemExit(f"{corner} band {b} edge {e}: no gain_db in the post log")
                 gains.append(float(m.group(1)))
-        ax.plot(np.arange(len(labels)) + 0.1 * (k - 1.5), gains, "o", ms=3, label=corner)
+        ax.plot(np.arange(len(labels)) + 0.08 * (k - 2), gains, "o", ms=3, label=corner)
     ax.axhline(24, color="k", lw=0.6, ls="--")
     ax.set_xticks(range(len(labels)), labels, fontsize=7)
     ax.set_ylabel("conversion gain / dB")
