@@ -49,6 +49,9 @@ test: unit signoff
 clean:
 	rm -rf build
 
-# the datasheet's PNGs from the last `signoff run` (doc/plots.py; needs matplotlib)
-plots:
+# the datasheet's PNGs from the last `signoff run` (doc/plots.py; needs matplotlib) and the
+# layouts' from their GDS (layout/png.py; needs the klayout module, which $PYTHON_EXE has)
+plots: layout
 	$(PYTHON) doc/plots.py build/signoff/hunrx
+	$(PYTHON_EXE) layout/png.py build/gds/lna.gds doc/lna_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/tank.gds doc/tank_layout.png

@@ -3,8 +3,9 @@ HUNRX datasheet
 
 Tunable 1.88-2.62 GHz zero-IF receiver front end, SKY130, 1.62-1.98 V, -40 to 85 C.
 Every figure here is from **run 7** (``doc/runs.rst``: ``signoff run`` on signoff/lna.toml,
-signoff/tank.toml and signoff/hunrx.toml at commit cccb2d5) unless it names another run.  In
-that run the LNA and the tank are **extracted from their layouts** (capacitance only) and the
+signoff/tank.toml and signoff/hunrx.toml at commit cccb2d5) and, for conversion gain and power,
+from **run 8** (conv alone, every corner and band edge, commit b0a778c, the same circuit), unless
+it names another run.  In those runs the LNA and the tank are **extracted from their layouts** (capacitance only) and the
 mixer, the TIAs and the bias leaf are schematics with estimated wiring; signoff's own tables
 label such runs "schematic" because three leaves have no layout.  The model of errors and noise
 is not built, so nothing here comes from the model, and the receiver is not signed off.
@@ -36,12 +37,12 @@ Every row of the specification, worst over tt, ss_hot, ss_cold, ff_cold and the 
 ss_hot_low unless the row names fewer:
 
 =============================================  =============================  ====================
-figure                                          value (run 7, extracted core)  limit
+figure                                          value (runs 7, 8; extracted)   limit
 =============================================  =============================  ====================
-conversion gain, tt, code 5, 2.30 GHz           33.1 dB                        at least 24 dB
-conversion gain, both edges of 7 bands, worst   26.5 dB (ss_hot_low, 39 l)     at least 24 dB
-conversion gain, 4 mismatch samples, worst      33.0 dB                        at least 24 dB
-supply power, tt, 2.62 GHz LO                   17.0 mW                        at most 24 mW
+conversion gain, tt, code 5, 2.30 GHz (run 8)   33.1 dB                        at least 24 dB
+conversion gain, both edges of 7 bands (run 8)  26.5 dB (ss_hot_low, 39 l)     at least 24 dB
+conversion gain, 4 mismatch samples (run 8)     33.0 dB                        at least 24 dB
+supply power, tt, 2.62 GHz LO (run 8)           17.0 mW                        at most 24 mW
 LNA noise figure, ss_hot, code 7 peak           4.32 dB (2.75 GHz)             at most 4.5 dB
 LNA noise figure, ss_hot_low, code 7 peak       4.59 dB (2.81 GHz)             at most 4.5 dB: unmet
 S11 at the tank peak, worst code and corner     -7.49 dB (ff_cold, code 4)     at most -7 dB
@@ -88,7 +89,7 @@ Tank and input match
 
 .. image:: tank_response.png
 
-Tank response per code at tt (left: ``|v(tank)/v(source EMF)|`` with the LTE bands shaded) and the
+Tank response per code at tt (run 8's tune, which repeats run 7's figures; left: ``|v(tank)/v(source EMF)|`` with the LTE bands shaded) and the
 peak of each code at every corner (right).  Peaks in GHz:
 
 ==========  =====  =====  =====  =====  =====  =====  =====  =====
@@ -110,26 +111,29 @@ Conversion gain
 
 .. image:: conv_bands.png
 
-Conversion gain at both edges of each band with its fixed code (dB; l lower, u upper edge):
+Conversion gain at both edges of each band with its fixed code (run 8; dB; l lower, u upper
+edge):
 
 ==========  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
 corner      33l   33u   34l   34u   36l   36u   37l   37u   38l   38u   39l   39u   40l   40u
 ==========  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
-tt          31.6  32.1  31.3  31.8  32.3  32.2  31.9  32.3  30.5  31.8  30.9  32.1  30.0  33.0
-ss_hot      30.0  29.5  30.8  30.7  29.2  27.1  29.8  29.2  30.1  31.5  30.3  29.5  30.4  32.2
-ss_cold     32.0  31.4  32.8  32.7  31.1  28.8  31.7  31.1  31.7  33.1  32.3  31.4  32.0  34.2
+tt          31.6  32.2  31.3  31.8  32.3  32.2  31.9  32.3  30.5  31.8  30.9  32.2  30.0  33.0
+ss_hot      30.0  29.5  30.8  30.7  29.2  27.1  29.8  29.2  30.0  31.3  30.3  29.5  30.3  32.1
+ss_cold     32.0  31.4  32.8  32.7  31.0  28.7  31.7  31.0  31.6  33.0  32.3  31.4  31.9  34.1
 ff_cold     30.0  30.8  29.9  30.4  31.2  33.4  30.4  31.2  30.7  31.9  29.2  30.8  29.6  32.4
-ss_hot_low  27.2  27.9  27.2  27.7  28.2  30.1  27.5  28.2  28.3  29.4  26.5  27.9  27.0  29.7
+ss_hot_low  27.2  27.9  27.2  27.7  28.2  30.1  27.5  28.2  28.3  29.5  26.5  27.9  27.0  29.8
 ==========  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
-Each conv run shows that its levels settled: ``|I + jQ|`` moves at most about 0.1 % between the
-last two five-cycle averages of a half (0.08 % at tt, band 0).
+Each conv run shows that its levels settled: ``|I + jQ|`` moves at most 0.20 % between the last
+two five-cycle averages of a half (run 8: ss_hot, band 39 lower edge; at most 0.025 % at tt and
+0.0075 % at ss_hot_low), which moves the gain by less than 0.02 dB.
 
-Supply power with the LO at 2.62 GHz (band 38 upper edge): 17.0 mW at tt, 14.3 mW at ss_hot,
-13.2 mW at ss_cold, 19.9 mW at ff_cold (1.98 V), 14.1 mW at ss_hot_low; 16.5 mW at tt with the
-LO at 2.30 GHz.  LO conduction window at the lo0 switch gate over the same runs (share of the
-period above vdd/2 / more than 0.45 V above the channel): 22.0 / 21.6 % at tt, 18.7 / 16.2 % at
-ss_hot, 20.4 / 19.1 % at ss_cold, 24.1 / 24.6 % at ff_cold, 18.8 / 18.0 % at ss_hot_low.
+Supply power with the LO at 2.62 GHz (band 38 upper edge, run 8): 17.0 mW at tt, 14.3 mW at
+ss_hot, 13.2 mW at ss_cold, 19.9 mW at ff_cold (1.98 V), 14.1 mW at ss_hot_low; 16.5 mW at tt
+with the LO at 2.30 GHz.  LO conduction window at the lo0 switch gate over the same runs (share
+of the period above vdd/2 / more than 0.45 V above the channel): 22.0 / 21.6 % at tt, 18.7 /
+16.2 % at ss_hot, 20.4 / 19.1 % at ss_cold, 24.1 / 24.6 % at ff_cold, 18.8 / 18.0 % at
+ss_hot_low.
 
 Combined feedback and loops
 ---------------------------
@@ -163,9 +167,12 @@ Crossed corners
 ---------------
 
 The blocks' shortest benches at the crossings that the specification's ranges allow, once,
-outside CI (``doc/runs.rst``, crossed-corner sweep): every row's figure met at ff, 1.62 V,
-85 C with poly and MIMs low and high, at ff, 1.98 V, -40 C high, and at tt at -40 C and 85 C;
-at ss, 1.62 V, 85 C low (ss_hot_low, now a corner of every run) every row but
-lna_nf_crossed.
+outside CI (``doc/runs.rst``, crossed-corner sweep; extracted core): every row's figure met at
+ff, 1.62 V, 85 C with poly and MIMs low and high, at ff, 1.98 V, -40 C high, and at tt at -40 C
+and 85 C, and at ss, 1.62 V, 85 C low (ss_hot_low, a corner of every run) every row but
+lna_nf_crossed.  Over those five crossings: code 0 at 1.59-1.77 GHz and code 7 at
+2.78-2.84 GHz, S11 -7.97 dB at worst, g at most 0.623 (ff, 1.98 V, -40 C, high), LNA NF at the
+code-7 peak 2.28-4.34 dB, loop margins at least 62.8 deg, conversion gain at 2.30 GHz
+29.9-34.2 dB, at most 0.000065 mV of ringing and 3.9 mV of common-mode error after start-up.
 
 Not yet measured: cascade IIP3 and DSB noise figure (the model).

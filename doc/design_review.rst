@@ -206,10 +206,11 @@ unless a figure says otherwise.
        85 C, res and cap low.
      - As CR1 and CR2.
      - lnanoise at ss_hot_low; the crossed-corner sweep (``runs.rst``)
-     - ss_hot_low unmet as CR1; ff, 1.62 V, 85 C, low: see the sweep in ``runs.rst``
+     - ss_hot_low unmet as CR1 (4.59 dB, run 7); ff, 1.62 V, 85 C, low: met, 4.34 dB (crossed-corner
+       sweep, ``runs.rst``)
    * - R3.4
      - minor
      - conv's Q level still moved about 1 % over the last ten LO cycles of each half.
      - Each half at least 70 ns (132-184 LO cycles); conv prints level_change_pct (F15).
      - conv at every corner
-     - met: see run 8 in ``runs.rst``
+     - met: |I + jQ| moves at most 0.20 % in the last ten cycles over the 75 runs of run 8

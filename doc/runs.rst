@@ -1,12 +1,12 @@
 Runs
 ====
 
-The runs that the documents' figures come from.  Each ran ``signoff run signoff/hunrx.toml``
-(or ``signoff sim``) on a clean tree at the commit named, on the schematic: every leaf simulated
-from its xschem netlist (``make netlist``) with the wiring estimates of
-``spice/wire_loads.spice``; no layout is drawn yet and the model is not built.  Each run's
-reports are in ``build/signoff/hunrx/`` (``report.json``, each bench's deck, log and post log),
-which is not committed.
+The runs that the documents' figures come from.  Runs 2-6 ran ``signoff run
+signoff/hunrx.toml`` on the schematic: every leaf simulated from its xschem netlist (``make
+netlist``) with the wiring estimates of ``spice/wire_loads.spice``.  From run 7 the LNA and the
+tank are drawn and simulated extracted from their layouts (capacitance only), the other leaves
+stay schematics.  The model is not built.  Each run's reports are in ``build/signoff/NAME/``
+(``report.json``, each bench's deck, log and post log), which is not committed.
 
 run 2 -- commit f2a7a22, ``signoff run signoff/hunrx.toml``, 8 cores, 4 min 36 s wall
    The first whole run with every bench measured.  SIGNOFF FAIL (the pending list was still
@@ -38,11 +38,88 @@ run 6 -- commit 6f96595, ``signoff run signoff/hunrx.toml``, 8 cores, 4 min 6 s 
    is unchanged.  The figures of README.md and datasheet.rst, and the PNGs drawn by
    ``doc/plots.py`` from it.
 
-CPU time of one typical conv run (DR10): the tt conv deck of run 4 (the same circuit as run 5
-but for two resistor lengths) rerun alone by
-``ngspice -b run.sp`` in its run folder with the kit's compatibility mode: 14.0 s user, 0.1 s
-system, 118 MB of memory (the same deck of run 3: 15.4 s).
+run 7 -- commit cccb2d5 (circuit of 4d88069), ``make netlist layout``, then ``signoff run`` on
+   signoff/lna.toml, signoff/tank.toml and signoff/hunrx.toml, 8 cores, 47 min 4 s wall for the
+   three (325 CPU-min)
+   The first run with the LNA and the tank drawn and extracted, the project's corner ss_hot_low
+   and its rows at crossed corners.  lna: SIGNOFF PASS (DRC zero in the KLayout deck and Magic's
+   full rules, LVS match, lna_cm_pm_block 71.1 deg at ff_cold, area 33 672 um2).  tank: SIGNOFF
+   PASS (DRC, LVS, tank_high_block 2.842 GHz at ss_hot, area 7 950 um2, the layout fault caught
+   by LVS).  hunrx: SIGNOFF OPEN: every transistor row met at every corner but lna_nf_crossed
+   (4.59 dB at ss_hot_low against 4.5 dB), model_iip3 and the goal model_gain_error_db open (no
+   model yet), the planted fault mp_mirror_ratio caught by fb_low.  Its tune data chose the band
+   table.  The figures of README.md and datasheet.rst but conv's, and the layout PNGs
+   (``layout/png.py`` on its GDS).  signoff's tables label every row of this run "schematic" because
+   mixer, tia and bias have no layout; its note names them as the leaves simulated from SPICE.
+
+run 8 -- commit b0a778c (the circuit of run 7), ``signoff sim signoff/hunrx.toml conv -j 6
+   --out build/signoff/run8conv`` (every corner, band edge and mismatch sample of the conv rows,
+   75 runs, 33 min wall beside the crossed-corner sweep on the other two cores), and ``signoff
+   sim signoff/hunrx.toml tune -j 2`` (the five corners)
+   conv with every half at least 70 ns (failures F15).  gain_tt 33.09 dB (tt, code 5);
+   gain_bands worst 26.48 dB at ss_hot_low, band 39 lower edge (70 values, 26.48-34.12 dB);
+   gain_mismatch 32.97-33.13 dB over 4 samples; power 17.02 mW (tt, band 38 upper edge).
+   level_change_pct at most 0.20 % (ss_hot, band 39 lower edge), at most 0.025 % at tt, 0.0075 %
+   at ss_hot_low.  ngspice analysis time 106-210 s a run, 192 CPU-min for the 75.  tune gave the
+   figures of run 7 to the last digit printed.  The conv figures of README.md and datasheet.rst,
+   and ``doc/conv_bands.png`` and ``doc/tank_response.png`` (``python3 doc/plots.py
+   build/signoff/run8tune build/signoff/run8conv``).
+
+Crossed corners -- commit cccb2d5, the benches tune, fbloop, lnanoise, lnacm, tiastab, conv
+   (band 0) and startup once each, outside CI, with ``signoff sim build/crossx.toml BENCH
+   --corner ...``: a throwaway configuration that includes the locked limits, holds the LNA
+   and the tank extracted as in signoff/hunrx.toml, and adds the corners ff_hot_low (ff, 1.62 V,
+   85 C, res and cap low), ff_hot_high (the same, high), ff_cold_high (ff, 1.98 V, -40 C, high),
+   tt_cold and tt_hot (tt, 1.8 V, -40 and 85 C).  ss at 1.62 V, 85 C, low is the project's
+   corner ss_hot_low in runs 7 and 8.  Every bench ran at every one of the five corners and
+   every figure below meets the limit of its row (fb_low and fb_high hold at tt alone and are
+   shown for reference; NF is compared with lna_nf's 4.5 dB at each).
+
+   ============  ======  ======  ======  =====================  =====  ======  ============
+   corner        f_low   f_high  s11     g min / max / worst    NF     LNA CM  TIA PM / CM
+                 GHz     GHz     dB      (fbloop)               dB     PM deg  deg
+   ============  ======  ======  ======  =====================  =====  ======  ============
+   ff_hot_low    1.770   2.841   -8.51   0.378 / 0.453 / 0.516  4.34   77.9    62.8 / 69.0
+   ff_hot_high   1.586   2.776   -8.63   0.362 / 0.496 / 0.531  4.07   77.7    79.9 / 90.8
+   ff_cold_high  1.586   2.790   -7.97   0.436 / 0.573 / 0.623  2.28   70.7    93.5 / 100.0
+   tt_cold       1.674   2.801   -7.97   0.404 / 0.500 / 0.556  2.65   70.6    84.5 / 91.8
+   tt_hot        1.675   2.801   -8.48   0.343 / 0.441 / 0.484  4.18   72.6    73.3 / 83.6
+   ============  ======  ======  ======  =====================  =====  ======  ============
+
+   conv at band 0 (2.30 GHz, code 5) and startup:
+
+   ============  =======  =======  ===========  ==========  =========  ==========
+   corner        gain dB  power    level        ring mV     CM error   LNA settles
+                          mW       change %                 mV         after en, ns
+   ============  =======  =======  ===========  ==========  =========  ==========
+   ff_hot_low    31.49    14.22    0.021        0.0000045   2.14       277
+   ff_hot_high   29.91    14.34    0.113        0.0000104   2.78       251
+   ff_cold_high  33.02    19.26    0.036        0.0000650   1.73       295
+   tt_cold       34.22    16.52    0.0057       0.0000170   3.89       294
+   tt_hot        32.40    16.59    0.0054       0.0000079   3.47       273
+   ============  =======  =======  ===========  ==========  =========  ==========
+
+   tune, fbloop, lnanoise, lnacm and tiastab came from ``signoff sim`` at commit cccb2d5; conv
+   and startup at commit b0a778c (the same circuit, conv with halves of at least 70 ns).  The
+   configuration's rows also ran conv's mismatch samples and startup's 1.62 V, 85 C variants at
+   these corners; those runs were stopped unfinished and their figures are not used.  What
+   failed at the crossings before the fixes of failures F14 and F19 (lnanoise at ss and ff, 1.62 V,
+   85 C, low; the TIA's common mode at ff, 1.62 V, 85 C, low) is in design_review.rst R3.2 and
+   R3.3; of those, lna_nf at ss, 1.62 V, 85 C, low stays unmet (4.59 dB, row lna_nf_crossed).
+
+Noise sensitivity to RF-pin capacitance -- commit cccb2d5, ``signoff sim build/sens2.toml
+   lnanoise --corner ss_hot`` (the tank extracted, the LNA a schematic), then copies of that
+   run's deck with 50 fF and with 100 fF from each RF pin to ground: 4.127, 4.179 and 4.233 dB.
+   The same at ss_hot_low without added capacitance: 4.394 dB.  The LNA's input wiring was drawn
+   against this (about 37 fF a pin extracted).
+
+CPU time of one typical conv run (DR10): the tt run of run 8 (code 5, 2.30 GHz, the LNA and the
+tank extracted) took 166 s of ngspice analysis time, over the 2 CPU-min aim; the 75 runs of run 8
+took 106-210 s each (the schematic took about 38 s a run).  Measured with seven other runs
+sharing the machine's eight cores, not alone.
 
 CI: ``.ci/run`` on a clean clone beside a copy of shared, with an empty HOME and CI=true:
 commit c3fb0f1 4 min 52 s wall; commit 95cbd13 (the circuit of run 5) 4 min 24 s; commit
 66af43c (the circuit of run 6) 4 min 16 s wall, exit 0, 42 tests passed, SIGNOFF OPEN.
+Commit b0a778c (the circuit of runs 7 and 8, the LNA and the tank extracted): 2541 s (42 min
+21 s), passed, as the landing's CI reported it; over the 30-minute aim, mostly conv's 75 runs.

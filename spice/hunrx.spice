@@ -5,7 +5,7 @@
 *               feedback benches, which join each pair through a Tian probe or a wire;
 *   hunrx       the product: hunrx_open with every pair joined.  Its baseband pins are the
 *               joined TIA outputs.
-* Pins of hunrx (architecture.md):
+* Pins of hunrx:
 *   rfp rfn                  RF in, 100 ohm differential source, AC-coupled on the board
 *   lo0 lo90 lo180 lo270     25 % LO phases, 0..vdd; lo0 = I+, lo90 = Q+
 *   bbip bbin bbqp bbqn      baseband out, common mode 0.5 V
