@@ -1,10 +1,6 @@
-# HUNRX -- build and check.
-#   make          netlist every leaf, draw lna and tank, then run the receiver's
-#                 conversion bench at the typical corner (signoff sim ... conv --corner tt)
-#   make test     what CI runs: netlists, layouts, the project's own tests, then `signoff run`
-#                 whole on signoff/lna.toml, signoff/tank.toml and signoff/hunrx.toml
-#   make layout   the drawn leaves' GDS from their Magic scripts (build/gds/CELL.gds)
-#   make netlist  the leaves' netlists only (build/xschem/LEAF.spice)
+# ----------------------------------------------------------------------------------------------
+# Makefile -- HUNRX build, check and records
+# ----------------------------------------------------------------------------------------------
 LEAVES   := lna tank mixer tia bias
 DRAWN    := lna tank
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -12,27 +8,31 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 GDS      := $(DRAWN:%=build/gds/%.gds)
 PYTHON   ?= python3
+RUN      ?= build/signoff/hunrx
+RECORDS  := doc/records
+MODEL    := $(RUN)/spec/model
 
-.PHONY: all netlist layout conv-tt test unit signoff clean plots
+.PHONY: all netlist layout conv-tt test unit signoff clean plots p1db records
 all: netlist conv-tt
 
+# ---- netlists: xschem in batch (HOME needs a .xschem folder; CI runs with an empty HOME) -------
 netlist: $(NETLISTS)
 
-# xschem in batch; HOME must hold a .xschem folder (CI runs with an empty HOME)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xhome/.xschem build/xschem
 	HOME=$(abspath build/xhome) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@$(PYTHON) tests/check_netlist.py $@ $*
 
+# ---- layouts: Magic in batch, each script writes build/gds/CELL.gds -----------------------------
 layout: $(GDS)
 
-# Magic in batch with the kit's rc file; each script writes build/gds/CELL.gds
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 
+# ---- check ------------------------------------------------------------------------------------
 conv-tt: netlist layout
 	signoff sim signoff/hunrx.toml conv --corner tt
 
@@ -49,9 +49,29 @@ test: unit signoff
 clean:
 	rm -rf build
 
-# the datasheet's PNGs from the last `signoff run` (doc/plots.py; needs matplotlib) and the
-# layouts' from their GDS (layout/png.py; needs the klayout module, which $PYTHON_EXE has)
+# ---- records: longer than CI; results committed in doc/records ---------------------------------
+# input 1 dB compression at tt, band 0 (run 9); --samples 0 and --at band/edge keep conv's other
+# rows from adding 14 band edges and 4 samples at each power.  Exit 1 is expected: the top
+# powers miss the gain rows' 24 dB floor; doc/p1db.py fails on any run without figures.
+P1DB_VA := 0.004472,0.007953,0.01414,0.01998,0.02515,0.03552,0.04472,0.06317,0.07953,0.1123,0.1414
+p1db: netlist layout
+	signoff sim signoff/hunrx.toml conv --corner tt --samples 0 --at band=0 --at edge=0 \
+	  --at va=$(P1DB_VA) -j 3 --out build/signoff/run9p1db || [ $$? -eq 1 ]
+	$(PYTHON) doc/p1db.py build/signoff/run9p1db $(RECORDS)/p1db.csv
+
+# the model's records from the model runs of a whole `signoff run` (RUN): cascade IIP3 across
+# each band, two tones through the model, power by block on transistors
+records:
+	$(PYTHON) model/records.py iip3 $(MODEL)/tt $(RECORDS)/iip3_tt.csv
+	$(PYTHON) model/records.py iip3 $(MODEL)/ss_hot $(RECORDS)/iip3_ss_hot.csv
+	$(PYTHON) model/records.py twotone $(MODEL)/tt $(RECORDS)/twotone_tt.csv
+	$(PYTHON) model/records.py power $(MODEL)/tt $(RECORDS)/power_tt.csv
+	for c in tt ss_hot ss_cold ff_cold ss_hot_low; do \
+	  cp $(MODEL)/$$c/model_nf.csv $(RECORDS)/nf_$$c.csv && \
+	  cp $(MODEL)/$$c/model_bands.csv $(RECORDS)/bands_$$c.csv || exit 1; done
+
+# the datasheet's PNGs (doc/plots.py needs matplotlib) and the layouts' ($PYTHON_EXE has klayout)
 plots: layout
-	$(PYTHON) doc/plots.py build/signoff/hunrx
+	$(PYTHON) doc/plots.py $(RUN)
 	$(PYTHON_EXE) layout/png.py build/gds/lna.gds doc/lna_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/tank.gds doc/tank_layout.png

@@ -15,7 +15,7 @@ import numpy as np
 
 from measure import MeasureError, peak, read_wrdata
 
-# ---- bands ------------------------------------------------------------------------------------
+# ---- bands -----------------------------------------------------------------------------------
 # TDD LTE band edges in Hz (3GPP TS 36.101, table 5.5-1)
 BANDS = {
     33: (1.900e9, 1.920e9),
@@ -31,7 +31,7 @@ CENTRE_HZ = 2.30e9
 CODES = 8
 
 
-# ---- choice -----------------------------------------------------------------------------------
+# ---- choice ----------------------------------------------------------------------------------
 def worst_db(resp: dict[str, tuple[np.ndarray, np.ndarray]], edges: tuple[float, float]) -> float:
     """Least |h| in dB over the corners and the band's two edges."""
     vals = []

@@ -1,4 +1,6 @@
-* common_top.inc -- the receiver's levels above the leaves, for every bench.
+* ----------------------------------------------------------------------------------------------
+* common_top.inc -- the receiver's levels above the leaves
+* ----------------------------------------------------------------------------------------------
 .include spice/hunrx.spice
 .include spice/frontend.spice
 .include spice/coil.spice

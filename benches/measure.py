@@ -1,32 +1,7 @@
-"""HUNRX bench measurements: the figures each deck's data give (post scripts of the benches).
-
-Each deck runs its analyses and writes its vectors with ngspice's `wrdata` into its run folder
-($SIGNOFF_DIR); `python3 benches/measure.py BENCH` reads them there and prints the bench's figures
-as `name = number`.  The definitions (doc/benches.rst):
-
-  tune     per code the peak of |v(tank)/v(source)|; S11 = (Zin - 100)/(Zin + 100) at that peak;
-           f_low_ghz (code 0), f_high_ghz (code 7), s11_worst_db (worst over the codes)
-  fbloop   per state and code: g = |I_rf / V_tank| x |Z_tank| / 2 at the peak of |Z_tank|, signed
-           by the real part of I_rf / V_tank: positive feedback (the RF pins' differential current
-           in phase with the differential tank voltage) reads positive, the wrong sign negative;
-           g_min, g_max over the codes in the operating state (0), g_worst over codes and states
-  lnacm    phase margin of the LNA common-mode loop, worst over the runs
-  tiastab  pm_deg (differential loops), cm_pm_deg (common-mode loops), worst over TIA and state
-  conv     gain_db = 20 log10(|dI + j dQ| / (2 Va)) from the levels averaged over the last ten LO
-           cycles of each half; power_mw = vdd x mean supply current over the second half;
-           lo_window_pct, lo_on_pct: share of the period the lo0 switch gate is above vdd/2, and
-           more than 0.45 V above the switch's channel (last ten cycles); level_change_pct:
-           the larger change of |I + jQ| between the last two five-cycle averages of a half
-  startup  per code a start-up of its own (times from startup_params.txt): ring_mv, the worst
-           peak-to-peak tank voltage in the last 20 ns of each code's slot; lna_settle_ns, the
-           worst over codes of the last time after en that the LNA input common mode is more
-           than 10 mV from vxref; cm_error_kick_mv, the worst |common mode - target| at the kick
-           instants; cm_error_lo_stopped_mv, _lo_running_mv, _after_latch_mv, the worst averaged
-           over 5 ns before each of those checkpoints; cm_error_mv, the worst of them all
-
-Any missing, short or garbled file, a loop that never crosses 0 dB, or a peak at the edge of the
-sweep is an error: the script prints why on stderr and exits 1, and prints no figure.
-"""
+# ----------------------------------------------------------------------------------------------
+# measure.py -- the benches' figures from their wrdata files
+# ----------------------------------------------------------------------------------------------
+# Usage: python3 benches/measure.py BENCH [RUN_FOLDER]; definitions in doc/benches.rst.
 from __future__ import annotations
 
 import math
@@ -41,9 +16,7 @@ class MeasureError(Exception):
     """A figure cannot be measured from the data given."""
 
 
-# ---------------------------------------------------------------------------------------------
-# reading ngspice `wrdata` files
-# ---------------------------------------------------------------------------------------------
+# ---- reading ngspice `wrdata` files ----------------------------------------------------------
 def read_wrdata(path: Path, kinds: str) -> tuple[np.ndarray, list[np.ndarray]]:
     """Read a wrdata file whose vectors have the kinds given, one letter each: 'r' real, 'c'
     complex.  wrdata writes, for each vector, the scale and then its value (re, im if complex).
@@ -98,7 +71,8 @@ def read_params(path: Path, names: tuple[str, ...]) -> dict[str, float]:
         try:
             value = float(text)
         except ValueError:
-            raise MeasureError(f"{path}: {name.strip()} is not a number: {text.strip()!r}") from None
+            raise MeasureError(
+                f"{path}: {name.strip()} is not a number: {text.strip()!r}") from None
         if not math.isfinite(value):
             raise MeasureError(f"{path}: {name.strip()} is not finite")
         if name.strip() in values:
@@ -110,9 +84,7 @@ def read_params(path: Path, names: tuple[str, ...]) -> dict[str, float]:
     return values
 
 
-# ---------------------------------------------------------------------------------------------
-# frequency-domain helpers
-# ---------------------------------------------------------------------------------------------
+# ---- frequency-domain helpers ----------------------------------------------------------------
 def peak(freq: np.ndarray, mag: np.ndarray) -> tuple[float, int]:
     """Frequency of the maximum of mag, refined by a parabola through the three points around
     it (in log frequency), and the index of the sampled maximum.  A maximum at either end of the
@@ -142,16 +114,9 @@ def s11_db(zin: complex, z0: float = 100.0) -> float:
 
 
 def phase_margin(freq: np.ndarray, t: np.ndarray) -> tuple[float, float]:
-    """Phase margin of a loop gain T and its crossover frequency.
-
-    The phase is unwrapped from the lowest frequency, where it is taken in [-270, 90] degrees;
-    the crossover is the first fall of |T| through 1, interpolated in log-log; PM = 180 + the
-    phase there.  For an ordinary negative-feedback loop T starts near 0 degrees.  A loop whose
-    open-loop circuit has a right-half-plane pole that the feedback moves left (the TIA's
-    common-mode loop: with cmo-cmi open nothing else holds the output common mode) starts at
-    -180 degrees and its phase rises towards the crossover; the same formula gives its distance
-    from -1 there.  A loop that starts at -180 degrees and falls (positive feedback with
-    ordinary poles) reads a negative margin.  |T| must start above 1 and cross."""
+    """Phase margin of a loop gain T and its crossover frequency (doc/benches.rst).  The phase
+    starts in [-270, 90] degrees, so a loop that starts at -180 degrees (failures F12) reads its
+    distance from -1."""
     mag = np.abs(t)
     if mag[0] <= 1:
         raise MeasureError(f"|T| = {mag[0]:.3g} at {freq[0]:.3g} Hz: the loop gain starts below 1")
@@ -172,9 +137,7 @@ def phase_margin(freq: np.ndarray, t: np.ndarray) -> tuple[float, float]:
     return 180.0 + phc, fc
 
 
-# ---------------------------------------------------------------------------------------------
-# time-domain helpers
-# ---------------------------------------------------------------------------------------------
+# ---- time-domain helpers ---------------------------------------------------------------------
 def _inside(time: np.ndarray, t0: float, t1: float) -> tuple[float, float]:
     """The window [t0, t1] clipped to the record where an end misses it by rounding only
     (1 ppm of the time); a window that really lies outside the record is an error."""
@@ -222,9 +185,7 @@ def window_pp(time: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
     return float(seg.max() - seg.min())
 
 
-# ---------------------------------------------------------------------------------------------
-# the benches
-# ---------------------------------------------------------------------------------------------
+# ---- the benches -----------------------------------------------------------------------------
 def tune(run: Path) -> dict[str, float]:
     peaks, s11s = [], []
     for code in range(8):
@@ -248,8 +209,8 @@ def fbloop(run: Path) -> dict[str, float]:
             zt = np.abs(vd)
             fpk, _ = peak(f, zt)
             ztp = float(np.interp(fpk, f, zt))
-            # the architecture's magnitude, signed: the RF pins' current in phase with the tank
-            # voltage (positive real part) is positive feedback
+            # |I_rf / V_tank| x |Z_tank| / 2, signed: the RF pins' current in phase with the
+            # tank voltage (positive real part) is positive feedback
             ratio = interp_complex(f, idiff, fpk) / interp_complex(f, vd, fpk)
             g = math.copysign(abs(ratio), ratio.real) * ztp / 2
             print(f"state {state} code {code}: tank peak {fpk / 1e9:.4f} GHz, "
@@ -320,12 +281,10 @@ def conv(run: Path) -> dict[str, float]:
             "level_change_pct": max(changes)}
 
 
-LVT_ON_V = 0.45
+LVT_ON_V = 0.45                 # lo_on_pct: a nominal lvt threshold with body effect
 
 
-# ---------------------------------------------------------------------------------------------
-# start-up
-# ---------------------------------------------------------------------------------------------
+# ---- start-up --------------------------------------------------------------------------------
 STARTUP_CODES = 8
 STARTUP_RING_WINDOW = 20e-9     # last part of each slot in which the tank must be quiet
 STARTUP_CM_WINDOW = 5e-9        # averaging window before each checkpoint

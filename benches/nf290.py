@@ -1,15 +1,7 @@
-"""Noise figure with the source referred to 290 K (post script of the lnanoise bench).
-
-ngspice's .noise runs every resistor, the bench's source resistors too, at the circuit
-temperature.  The deck writes, to nf_input.txt in its run folder:
-    inoise_v2_per_hz  input-referred noise power density at the source (V^2/Hz)
-    source_ohm        the source resistance R
-    source_temp_c     the source resistors' temperature as ngspice reports it (deg C)
-and this script refers the source's own noise to T0 = 290 K:
-    F = (vn_in^2 - 4 k Ts R + 4 k T0 R) / (4 k T0 R),   nf_db = 10 log10 F
-It prints `nf_db = number`.  SIGNOFF_TEMP (the corner's temperature) must agree with the
-deck's source temperature: a mismatch, a missing or garbled input exits non-zero.
-"""
+# ----------------------------------------------------------------------------------------------
+# nf290.py -- noise figure with the source referred to 290 K
+# ----------------------------------------------------------------------------------------------
+# Post script of the lnanoise bench; reads nf_input.txt (doc/benches.rst).
 import math
 import os
 import sys
@@ -17,8 +9,8 @@ from pathlib import Path
 
 from measure import MeasureError, read_params
 
-K_BOLTZMANN = 1.380649e-23
-T0_KELVIN = 290.0
+K_BOLTZMANN = 1.380649e-23     # J/K
+T0_KELVIN = 290.0               # the noise figure's reference temperature
 KEYS = ("inoise_v2_per_hz", "source_ohm", "source_temp_c")
 
 
@@ -42,7 +34,8 @@ def nf_db(inoise_v2: float, source_ohm: float, source_temp_c: float) -> float:
     own = 4 * K_BOLTZMANN * ts * source_ohm
     f = (inoise_v2 - own + ref) / ref
     if f < 1 - 1e-4:
-        raise ValueError(f"noise factor {f:.6f} below 1: the input noise is less than the source's own")
+        raise ValueError(f"noise factor {f:.6f} below 1: "
+                         "the input noise is less than the source's own")
     return 10 * math.log10(max(f, 1.0))
 
 

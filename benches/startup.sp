@@ -1,21 +1,11 @@
-startup -- HUNRX start-up: a start-up of its own for every code, then the LO last and a forced latch
-* ring_mv                  worst peak-to-peak differential tank voltage, last 20 ns of each slot
-* cm_error_mv              worst of every checkpoint below
-* cm_error_kick_mv         at each kick instant: a kick before the common modes settle fails
-* cm_error_lo_stopped_mv   5 ns mean before the end of the last slot (LO stopped)
-* cm_error_lo_running_mv   5 ns mean before the LO stops (LO running)
-* cm_error_after_latch_mv  5 ns mean before the end, 155 ns after the latch is released
-* lna_settle_ns            worst over codes of the last time, after en, that the LNA input
-*                          common mode is more than 10 mV from vxref (until the slot's end)
-* Errors: LNA input common mode from vxref, each TIA's output common mode from vcm.
-* The deck writes startup.dat and startup_params.txt; benches/measure.py startup reads them.
+* ----------------------------------------------------------------------------------------------
+* startup.sp -- start-up per code, LO started last, forced latch
+* ----------------------------------------------------------------------------------------------
 .include benches/common_top.inc
 .include spice/bands.spice
 .param band=0 edge=0
 
-* ---------------------------------------------------------------------------------------------
-* schedule
-* ---------------------------------------------------------------------------------------------
+* ---- schedule --------------------------------------------------------------------------------
 .param tramp  = 100n         $ vdd and ibias ramp from 0, en low
 .param t0     = 110n         $ first slot
 .param toff   = 30n          $ en low at the start of each slot; the code changes in it
@@ -27,10 +17,8 @@ startup -- HUNRX start-up: a start-up of its own for every code, then the LO las
 .param tr     = 1n           $ code and en edges
 .param tslot  = 'toff+tset+tring'
 
-* slot k starts at sk: en falls, RF source reconnected; code set 2 ns later; en rises toff
-* into the slot, the kick follows tset0 (first slot) or tset later, the RF input opens topen
-* after the kick.  The first slot is the cold start: its RF pins charge their 20 pF board
-* couplings from 0 V; later slots find them charged, so tset is shorter.
+* slot k starts at sk (en low, RF source back), code set 2 ns in, en high toff in, kick at kk;
+* the first slot is a cold start (RF pins charge their 20 pF from 0 V), so tset0 > tset
 .param s0 = 't0'            s1 = 's0+toff+tset0+tring'
 .param s2 = 's1+tslot'      s3 = 's1+2*tslot'    s4 = 's1+3*tslot'    s5 = 's1+4*tslot'
 .param s6 = 's1+5*tslot'    s7 = 's1+6*tslot'
@@ -46,11 +34,9 @@ startup -- HUNRX start-up: a start-up of its own for every code, then the LO las
 .param tstop  = 'tlo3+150n'
 .param tlo    = '1/2.3e9'    tedge = 40p    pw = 'tlo/4-tedge'
 
-* ---------------------------------------------------------------------------------------------
-* supply, reference, enable, code
-* ---------------------------------------------------------------------------------------------
-Vdd  vdd   0 PWL(0 0 {tramp} {vdd})
-Iref vdd ibias PWL(0 0 {tramp} 50u)
+* ---- supply, reference, enable, code ---------------------------------------------------------
+Vdd  vdd   0     PWL(0 0 {tramp} {vdd})
+Iref vdd   ibias PWL(0 0 {tramp} 50u)
 Ven  en    0 PWL(0 0
 + {s0+toff} 0 {s0+toff+tr} {vdd} {s1} {vdd} {s1+tr} 0
 + {s1+toff} 0 {s1+toff+tr} {vdd} {s2} {vdd} {s2+tr} 0
@@ -72,9 +58,7 @@ Vb1  b1    0 PWL(0 0
 Vb2  b2    0 PWL(0 0
 + {s4+2n} 0 {s4+2n+tr} {vdd} {tc} {vdd} {tc+tr} {vdd*band_b2})
 
-* ---------------------------------------------------------------------------------------------
-* LO: 25 % phases through 50 ohm, off until tlo1 and stopped during tlo2..tlo3
-* ---------------------------------------------------------------------------------------------
+* ---- LO: 25 % phases through 50 ohm, off until tlo1 and stopped during tlo2..tlo3 ------------
 * The phase sources start at tlo1 rather than being gated from 0: their edges are breakpoints,
 * and before the LO runs they would only cost time steps.
 Vp0  p0    0 PULSE(0 1 {tlo1}         {tedge} {tedge} {pw} {tlo})
@@ -92,10 +76,8 @@ Rl1  l1s   lo90  50
 Rl2  l2s   lo180 50
 Rl3  l3s   lo270 50
 
-* ---------------------------------------------------------------------------------------------
-* RF source: 50 ohm a side, a 20 mV differential kick at each kick instant; the bench switch
-* opens the RF input topen after the kick and closes it at the next slot's start
-* ---------------------------------------------------------------------------------------------
+* ---- RF source: 50 ohm a side, 20 mV differential kick, bench switch -------------------------
+* The switch opens the RF input topen after each kick and closes it at the next slot's start.
 Vkp  kp    0 PWL(0 0
 + {k0} 0 {k0+0.1n} 10m {k0+0.1n+tkick} 10m {k0+0.2n+tkick} 0
 + {k1} 0 {k1+0.1n} 10m {k1+0.1n+tkick} 10m {k1+0.2n+tkick} 0
@@ -106,8 +88,8 @@ Vkp  kp    0 PWL(0 0
 + {k6} 0 {k6+0.1n} 10m {k6+0.1n+tkick} 10m {k6+0.2n+tkick} 0
 + {k7} 0 {k7+0.1n} 10m {k7+0.1n+tkick} 10m {k7+0.2n+tkick} 0)
 Ekn  kn    0 kp 0 -1
-Rsp  kp    spr 50
-Rsn  kn    snr 50
+Rsp  kp    spr   50
+Rsn  kn    snr   50
 Vsw  sw    0 PWL(0 1
 + {k0+topen} 1 {k0+topen+0.1n} 0 {s1} 0 {s1+0.1n} 1
 + {k1+topen} 1 {k1+topen+0.1n} 0 {s2} 0 {s2+0.1n} 1
@@ -117,34 +99,32 @@ Vsw  sw    0 PWL(0 1
 + {k5+topen} 1 {k5+topen+0.1n} 0 {s6} 0 {s6+0.1n} 1
 + {k6+topen} 1 {k6+topen+0.1n} 0 {s7} 0 {s7+0.1n} 1
 + {k7+topen} 1 {k7+topen+0.1n} 0 {tc} 0 {tc+0.1n} 1)
-Swp  spr   spp sw 0 benchsw
-Swn  snr   snn sw 0 benchsw
+Swp  spr   spp   sw 0 benchsw
+Swn  snr   snn   sw 0 benchsw
 .model benchsw sw vt=0.5 vh=0.1 ron=1m roff=1e12
-Ckp  spp   rfp 20p
-Ckn  snn   rfn 20p
-Cpp  rfp   0   150f
-Cpn  rfn   0   150f
+Ckp  spp   rfp   20p
+Ckn  snn   rfn   20p
+Cpp  rfp   0     150f
+Cpn  rfn   0     150f
 
-* ---------------------------------------------------------------------------------------------
-* receiver and baseband load
-* ---------------------------------------------------------------------------------------------
+* ---- receiver and baseband load --------------------------------------------------------------
 xdut rfp rfn lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn b2 b1 b0 en ibias vdd 0 hunrx
-Cip  bbip  0 1p
-Cin  bbin  0 1p
-Cqp  bbqp  0 1p
-Cqn  bbqn  0 1p
+Cip  bbip  0    1p
+Cin  bbin  0    1p
+Cqp  bbqp  0    1p
+Cqn  bbqn  0    1p
 Rli  bbip  bbin 20k
 Rlq  bbqp  bbqn 20k
 
-* forced latch: every TIA output tied to vdd through 100 ohm during tlt1..tlt2, LO stopped
+* ---- forced latch: TIA outputs tied to vdd through 100 ohm during tlt1..tlt2 -----------------
 Vlt  lt    0 PWL(0 0 {tlt1} 0 {tlt1+0.1n} 1 {tlt2} 1 {tlt2+0.1n} 0)
-Sip  vdd   bbip lt 0 benchsw100
-Sin  vdd   bbin lt 0 benchsw100
-Sqp  vdd   bbqp lt 0 benchsw100
-Sqn  vdd   bbqn lt 0 benchsw100
+Sip  vdd   bbip  lt 0 benchsw100
+Sin  vdd   bbin  lt 0 benchsw100
+Sqp  vdd   bbqp  lt 0 benchsw100
+Sqn  vdd   bbqn  lt 0 benchsw100
 .model benchsw100 sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
-* schedule handed to the control section as node voltages
+* ---- schedule handed to the control section as node voltages ---------------------------------
 Vps0 ps0   0 {s0}
 Vps1 ps1   0 {s1}
 Vpsl psl   0 {tslot}
@@ -155,6 +135,7 @@ Vptc ptc   0 {tc}
 Vpl2 pl2   0 {tlo2}
 Vpst pst   0 {tstop}
 
+* ---- transient: startup.dat, startup_params.txt ----------------------------------------------
 .save v(xdut.outp) v(xdut.outn) v(rfp) v(rfn) v(bbip) v(bbin) v(bbqp) v(bbqn)
 + v(xdut.x1.vxref) v(xdut.x1.vcm) v(ps0) v(ps1) v(psl) v(pof) v(pe0) v(pse) v(ptc) v(pl2)
 + v(pst)

@@ -1,61 +1,62 @@
-tiastab -- HUNRX TIA stability: differential and common-mode phase margin, AC, Tian probes
-* Whole receiver (hunrx_open) with the baseband load; probes at op-fp and on-fn (differential
-* loop, the two breaks excited in antiphase) and at cmo-cmi (common-mode loop) of both TIAs.
-* Mixer states: lo0 high (TIA I sees one switch per input on, TIA Q sees all its switches off)
-* and all LO low (both TIAs see all switches off), so both TIAs in both states cover one switch
-* on and all off.  pm_deg, cm_pm_deg: the worst over TIA, state.  Code nearest 2.3 GHz.
-* Loop gain by double injection: see benches/tian.inc.  The deck writes T(f) of each loop to
-* tian_sSTATE_TIA_dm.dat / _cm.dat; benches/measure.py tiastab gives the phase margins.
+* ----------------------------------------------------------------------------------------------
+* tiastab.sp -- TIA differential and common-mode phase margins, AC
+* ----------------------------------------------------------------------------------------------
 .include benches/common_top.inc
 .include spice/bands.spice
 .param band=0 edge=0
 
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Iref vdd ibias 50u
-Vb2 b2 0 {vdd*band_b2}
-Vb1 b1 0 {vdd*band_b1}
-Vb0 b0 0 {vdd*band_b0}
-Vl0 l0s 0 {vdd}
-Vl1 l1s 0 0
-Vl2 l2s 0 0
-Vl3 l3s 0 0
-Rl0 l0s lo0 50
-Rl1 l1s lo90 50
-Rl2 l2s lo180 50
-Rl3 l3s lo270 50
-Rsp 0 spp 50
-Rsn 0 snn 50
-Ckp spp rfp 20p
-Ckn snn rfn 20p
-Cpp rfp 0 150f
-Cpn rfn 0 150f
+* ---- supply, reference, enable, band 0's code ------------------------------------------------
+Vdd   vdd   0     {vdd}
+Ven   en    0     {vdd}
+Iref  vdd   ibias 50u
+Vb2   b2    0     {vdd*band_b2}
+Vb1   b1    0     {vdd*band_b1}
+Vb0   b0    0     {vdd*band_b0}
 
-* Tian probes: driving side op/on/cmo, driven side fp/fn/cmi; the n-side sources at 180 degrees
-Vtip ifp iop dc 0 ac 0
-Vtin ifn ion dc 0 ac 0 180
-Itip 0 ifp dc 0 ac 0
-Itin 0 ifn dc 0 ac 0 180
-Vtic icmi icmo dc 0 ac 0
-Itic 0 icmi dc 0 ac 0
-Vtqp qfp qop dc 0 ac 0
-Vtqn qfn qon dc 0 ac 0 180
-Itqp 0 qfp dc 0 ac 0
-Itqn 0 qfn dc 0 ac 0 180
-Vtqc qcmi qcmo dc 0 ac 0
-Itqc 0 qcmi dc 0 ac 0
+* ---- LO: lo0 high or all low (set by the control section), through 50 ohm --------------------
+Vl0   l0s   0     {vdd}
+Vl1   l1s   0     0
+Vl2   l2s   0     0
+Vl3   l3s   0     0
+Rl0   l0s   lo0   50
+Rl1   l1s   lo90  50
+Rl2   l2s   lo180 50
+Rl3   l3s   lo270 50
 
+* ---- RF source at AC ground: 50 ohm a side, board coupling, pads -----------------------------
+Rsp   0     spp   50
+Rsn   0     snn   50
+Ckp   spp   rfp   20p
+Ckn   snn   rfn   20p
+Cpp   rfp   0     150f
+Cpn   rfn   0     150f
+
+* ---- Tian probes: driving op/on/cmo, driven fp/fn/cmi, n sides at 180 degrees ----------------
+Vtip  ifp   iop   dc 0 ac 0
+Vtin  ifn   ion   dc 0 ac 0 180
+Itip  0     ifp   dc 0 ac 0
+Itin  0     ifn   dc 0 ac 0 180
+Vtic  icmi  icmo  dc 0 ac 0
+Itic  0     icmi  dc 0 ac 0
+Vtqp  qfp   qop   dc 0 ac 0
+Vtqn  qfn   qon   dc 0 ac 0 180
+Itqp  0     qfp   dc 0 ac 0
+Itqn  0     qfn   dc 0 ac 0 180
+Vtqc  qcmi  qcmo  dc 0 ac 0
+Itqc  0     qcmi  dc 0 ac 0
+
+* ---- receiver, TIA loops open, and baseband load on the TIA outputs --------------------------
 xdut rfp rfn lo0 lo90 lo180 lo270 b2 b1 b0 en ibias vdd 0 outp outn
 + lcm lcm iop ifp ion ifn icmo icmi qop qfp qon qfn qcmo qcmi hunrx_open
-* baseband load on the TIA outputs
-Cip iop 0 1p
-Cin ion 0 1p
-Cqp qop 0 1p
-Cqn qon 0 1p
-Rli iop ion 20k
-Rlq qop qon 20k
-Vpvdd pvdd 0 {vdd}
+Cip   iop   0     1p
+Cin   ion   0     1p
+Cqp   qop   0     1p
+Cqn   qon   0     1p
+Rli   iop   ion   20k
+Rlq   qop   qon   20k
+Vpvdd pvdd  0     {vdd}              $ vdd handed to the control section
 
+* ---- per state and loop: T(f) to tian_sSTATE_TIA_dm.dat / _cm.dat ----------------------------
 .control
 set num_threads=1
 op

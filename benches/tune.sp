@@ -1,46 +1,47 @@
-tune -- HUNRX tank tuning and input match, AC, whole receiver with the mixer's lo0 held high
-* 100 ohm differential source with 20 pF board coupling and 150 fF pad per pin; LO pins held
-* through 50 ohm at lo0 = vdd, the others at 0 (one switch per side on, as at every instant
-* with the LO running); TIAs, bias and baseband load as in operation.
-* Per code: the peak of |v(tank) / v(source EMF)|; Zin is what the source sees behind its
-* 50 ohm + 50 ohm (board coupling, pad and chip), S11 = (Zin - 100)/(Zin + 100) at that peak.
-* f_low_ghz: peak at code 0; f_high_ghz: peak at code 7; s11_worst_db: worst over the codes.
-* The deck writes tune_CODE.dat (h and Zin against frequency); benches/measure.py tune reads them.
+* ----------------------------------------------------------------------------------------------
+* tune.sp -- tank tuning and input match per code, AC
+* ----------------------------------------------------------------------------------------------
 .include benches/common_top.inc
 
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Iref vdd ibias 50u
-Vb2 b2 0 0
-Vb1 b1 0 0
-Vb0 b0 0 0
-Vl0 l0s 0 {vdd}
-Vl1 l1s 0 0
-Vl2 l2s 0 0
-Vl3 l3s 0 0
-Rl0 l0s lo0 50
-Rl1 l1s lo90 50
-Rl2 l2s lo180 50
-Rl3 l3s lo270 50
+* ---- supply, reference, enable, code ---------------------------------------------------------
+Vdd   vdd   0     {vdd}
+Ven   en    0     {vdd}
+Iref  vdd   ibias 50u
+Vb2   b2    0     0                  $ code set by the control section
+Vb1   b1    0     0
+Vb0   b0    0     0
 
-Vsp sp 0 dc 0 ac 0.5
-Vsn sn 0 dc 0 ac -0.5
-Rsp sp spp 50
-Rsn sn snn 50
-Ckp spp rfp 20p
-Ckn snn rfn 20p
-Cpp rfp 0 150f
-Cpn rfn 0 150f
+* ---- LO held: lo0 high, the others low, through 50 ohm ---------------------------------------
+Vl0   l0s   0     {vdd}
+Vl1   l1s   0     0
+Vl2   l2s   0     0
+Vl3   l3s   0     0
+Rl0   l0s   lo0   50
+Rl1   l1s   lo90  50
+Rl2   l2s   lo180 50
+Rl3   l3s   lo270 50
 
+* ---- RF source: 100 ohm differential, board coupling, pads -----------------------------------
+Vsp   sp    0     dc 0 ac 0.5
+Vsn   sn    0     dc 0 ac -0.5
+Rsp   sp    spp   50
+Rsn   sn    snn   50
+Ckp   spp   rfp   20p
+Ckn   snn   rfn   20p
+Cpp   rfp   0     150f
+Cpn   rfn   0     150f
+
+* ---- receiver and baseband load --------------------------------------------------------------
 xdut rfp rfn lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn b2 b1 b0 en ibias vdd 0 hunrx
-Cip bbip 0 1p
-Cin bbin 0 1p
-Cqp bbqp 0 1p
-Cqn bbqn 0 1p
-Rli bbip bbin 20k
-Rlq bbqp bbqn 20k
-Vpvdd pvdd 0 {vdd}
+Cip   bbip  0     1p
+Cin   bbin  0     1p
+Cqp   bbqp  0     1p
+Cqn   bbqn  0     1p
+Rli   bbip  bbin  20k
+Rlq   bbqp  bbqn  20k
+Vpvdd pvdd  0     {vdd}              $ vdd handed to the control section
 
+* ---- per code: h = v(tank)/v(source EMF) and Zin, to tune_CODE.dat ---------------------------
 .control
 set num_threads=1
 op

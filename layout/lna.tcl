@@ -202,8 +202,10 @@ proc live {units} {
     foreach un $units { if {[lindex [dict get $un nets] 0] ne "dummy"} { lappend out $un } }
     return $out
 }
-proc uleft  {un} { expr {[dict get $un cx] - [unitw [list [dict get $un type] 0 [dict get $un l] [dict get $un nf]]]/2.0} }
-proc uright {un} { expr {[dict get $un cx] + [unitw [list [dict get $un type] 0 [dict get $un l] [dict get $un nf]]]/2.0} }
+proc uleft  {un} { expr {[dict get $un cx] - [unitw \
+    [list [dict get $un type] 0 [dict get $un l] [dict get $un nf]]]/2.0} }
+proc uright {un} { expr {[dict get $un cx] + [unitw \
+    [list [dict get $un type] 0 [dict get $un l] [dict get $un nf]]]/2.0} }
 
 # source/drain strap (metal2) over the channel, with a via on every stripe of its net
 proc sdstrap {units net ya yb xa xb} {
@@ -261,7 +263,8 @@ proc bar {un side} {
     set xs [padx $un $side]
     set ph [dict get $un ph]
     set b0 [expr {[dict get $un cy] + $sg * ([dict get $un h] + [dict get $un pad])}]
-    rect metal1 [expr {[lindex $xs 0] - $ph}] $b0 [expr {[lindex $xs end] + $ph}] [expr {$b0 + $sg * 0.40}]
+    rect metal1 [expr {[lindex $xs 0] - $ph}] $b0 [expr {[lindex $xs end] + $ph}] \
+        [expr {$b0 + $sg * 0.40}]
 }
 
 # tap ring: outer box xa ya xb yb; kind p (substrate, psd) or n (n-well, nsd)
@@ -285,7 +288,8 @@ proc ring {kind xa ya xb yb} {
             vw mcon $mx [expr {$b+0.7}] [expr {$dd-0.7}] 0.17
         }
     }
-    if {$kind eq "n"} { rect nwell [expr {$xa-0.2}] [expr {$ya-0.2}] [expr {$xb+0.2}] [expr {$yb+0.2}] }
+    if {$kind eq "n"} { rect nwell [expr {$xa-0.2}] [expr {$ya-0.2}] [expr {$xb+0.2}] \
+        [expr {$yb+0.2}] }
 }
 
 proc pin {name layer x y} {
@@ -364,7 +368,8 @@ foreach {n sg dy} {gn -1 7.45 gp 1 6.15} {
     vw metal3 $x $y_ccc_top [expr {$y_m1+$dy+0.3}] 1.0
 }
 # cascode nodes: M1 drains up to M2 sources
-foreach {sg ya yb} [list -1 [expr {$y_m1+4.1}] [expr {$y_m2+1.8}] 1 [expr {$y_m1-4.1}] [expr {$y_m2-1.8}]] {
+foreach {sg ya yb} [list -1 [expr {$y_m1+4.1}] [expr {$y_m2+1.8}] 1 [expr {$y_m1-4.1}] \
+    [expr {$y_m2-1.8}]] {
     set x [expr {$x0 + $sg*$xt_d}]
     via 2 $x $ya 0.6 0.9
     via 2 $x $yb 0.6 0.9
@@ -515,14 +520,16 @@ foreach sg {-1 1} tag {p n} {
         mim cc${tag}i$r $C(ccc) $xi $y [expr {$sg > 0}]
         mim cc${tag}o$r $C(ccc) $xo $y [expr {$sg < 0}]
         # top plates joined between the columns
-        rect metal4 [expr {$xo - $sg*$cc_tp}] [expr {$y-4.0}] [expr {$xi + $sg*$cc_tp}] [expr {$y+4.0}]
+        rect metal4 [expr {$xo - $sg*$cc_tp}] [expr {$y-4.0}] [expr {$xi + $sg*$cc_tp}] \
+            [expr {$y+4.0}]
     }
     # top plates joined between the rows
     foreach xc [list $xi $xo] {
         rect metal4 [expr {$xc-4.0}] [expr {$y_cc0+12.305}] [expr {$xc+4.0}] [expr {$y_cc1-12.305}]
     }
     # one bottom-plate sheet
-    rect metal3 [expr {$xo - $sg*$cc_m3}] [expr {$y_cc0-$cc_m3y}] [expr {$xi + $sg*$cc_m3}] [expr {$y_cc1+$cc_m3y}]
+    rect metal3 [expr {$xo - $sg*$cc_m3}] [expr {$y_cc0-$cc_m3y}] [expr {$xi + $sg*$cc_m3}] \
+        [expr {$y_cc1+$cc_m3y}]
 }
 
 # ---- RF buses and the flanks: MP coupling and bias, CMFB sense, M1 gate feeds ----------------
@@ -600,7 +607,8 @@ hw metal2 $y_ccg $x_tcg [expr {$x0+$xt_rg}] 0.4
 hw metal2 $y_cbp $x_tbp [expr {$x0+$xt_rmp}] 0.4
 vw metal3 [expr {$x0+$xt_vb}] $y_cvb [expr {$y_mi-6.45}] 1.0
 via 2 [expr {$x0+$xt_vb}] $y_cvb 0.5 0.32
-foreach {x y} [list $x_tvb $y_cvb $x_tcm $y_ccm $x_tcg $y_ccg $x_tbp $y_cbp] { via 2 $x $y 0.5 0.32 }
+foreach {x y} [list $x_tvb $y_cvb $x_tcm $y_ccm $x_tcg $y_ccg $x_tbp $y_cbp] \
+    { via 2 $x $y 0.5 0.32 }
 
 # ---- CMFB amplifier: PMOS row (M2L, MT, pair A B B A), NMOS row (ML1, ML2, M2S) --------------
 set y_cp      25.0    ;# PMOS row centre
@@ -633,7 +641,8 @@ set cn [row [expr {$x0+$x_cn}] $y_cn [list \
     [list ml2  $D(ml)  {ya vss x} 0] \
     [list m2s  $D(m2s) {x vss cmo} 0]]]
 set cp_ring [list [expr {$x0-17.5}] [expr {$y_cp-6.5}] [expr {$x0+17.5}] [expr {$y_cp+6.5}]]
-set cn_ring [list [expr {$x0+$x_cn-8.5}] [expr {$y_cn-6.0}] [expr {$x0+$x_cn+8.5}] [expr {$y_cn+7.0}]]
+set cn_ring [list [expr {$x0+$x_cn-8.5}] [expr {$y_cn-6.0}] [expr {$x0+$x_cn+8.5}] \
+    [expr {$y_cn+7.0}]]
 lassign $cp u_m2l u_mt u_d0 u_a0 u_b0 u_b1 u_a1 u_d1
 lassign $cn u_ml1 u_ml2 u_m2s
 proc ul {un} { expr {[uleft $un] - 0.2} }
@@ -663,7 +672,8 @@ foreach {n a b xa xb} [list \
     sdstrap $cn $n [expr {$y_cn+$a}] [expr {$y_cn+$b}] $xa $xb
 }
 gstrap $cn ya top [expr {$y_cn+1.4}] [expr {$y_cn+1.8}] [expr {$xj-0.2}] [ur $u_ml2]
-gstrap $cn x  top [expr {$y_cn+5.0}] [expr {$y_cn+5.4}] [expr {[dict get $u_ml2 cx]-0.5}] [ur $u_m2s]
+gstrap $cn x  top [expr {$y_cn+5.0}] [expr {$y_cn+5.4}] [expr {[dict get $u_ml2 cx]-0.5}] \
+    [ur $u_m2s]
 # ML1 is a diode: its drain strap joins its gate strap
 rect metal2 [expr {$xj-0.2}] [expr {$y_cn+0.07}] [expr {$xj+0.2}] [expr {$y_cn+1.8}]
 ring n {*}$cp_ring

@@ -15,7 +15,7 @@ set na_l     0.15     ;# inverter NMOS length
 set rp_w     0.35     ;# plate pull resistor width
 set rp_l     19.2     ;# plate pull resistor length
 
-# ---- floor plan (um; x = 0 is the axis, y = 0 the middle row) ---------------------------------
+# ---- floor plan (um; x = 0 is the axis, y = 0 the middle row) --------------------------------
 set rows     {d 2 1 2 0 2 1 2 d}                 ;# top to bottom: each row's bit, d = dummies
 set py       [expr {$mim_w + 1.85}]              ;# row pitch
 set px       [expr {$mim_w + 3.05}]              ;# unit column to dummy column
@@ -40,11 +40,11 @@ array set xg   {2 0.0     1 -0.7    0 0.7}       ;# gate lines, per bit, between
 array set xb   {2 -6.75   1 -6.15   0 -5.55}     ;# p-side inner-node lines (n mirrored)
 array set xr   {2 18.0    1 15.5    0 13.0}      ;# pull resistors, |x|
 array set yjog {2 -2.7    1 -3.4    0 -4.1}      ;# inner-node jogs to the resistor tops, from y_cb
-array set yl   {2 -27.475 1 -28.275 0 -29.075}   ;# plate-pull lines to the resistor bottoms, from y_cb
+array set yl   {2 -27.475 1 -28.275 0 -29.075}   ;# plate-pull lines to resistor bottoms, from y_cb
 foreach k {2 1 0} { set yjog($k) [expr {$y_cb + $yjog($k)}]; set yl($k) [expr {$y_cb + $yl($k)}] }
 array set xa   {2 -1.8    1 -9.0    0 5.4}       ;# gate inverter columns
 
-# ---- kit drawings of the small devices (um from the device centre) --------------------------
+# ---- kit drawings of the small devices (um from the device centre) ---------------------------
 set pp_pad   1.205    ;# PMOS gate pads, inner edge (top and bottom)
 set pp_sd    0.205    ;# PMOS source and drain strips, inner edge (0.23 wide, +-1.0 long)
 set pp_ring  1.745    ;# PMOS n-tap ring, inner edge of the top side (0.17 wide)
@@ -137,7 +137,7 @@ set s_gp     [expr {$s_half + 0.16}]                ;# gate pads, inner edge
 set s_ring   [expr {$s_half + 0.70}]                ;# guard ring side, inner edge
 set s_ry     [expr {$s_top + 0.485}]                ;# guard ring top, inner edge
 set s_hy     [expr {$s_top + 0.26}]                 ;# strap half-height
-set x_sh     1.0                                    ;# strap sheets end here: only the via1 teeth go on
+set x_sh     1.0                                    ;# strap sheets end; the via1 teeth go on
 set s_ext    1.4                                    ;# straps grown below the slice: more via2 cuts
 set x_ext    1.6                                    ;# ... from this |x| outward
 
@@ -147,7 +147,7 @@ for {set r [expr {[llength $rows] - 1}]} {$r >= 0} {incr r -1} {
     if {[lindex $rows $r] ne "d"} { set r_top([lindex $rows $r]) $r }
 }
 
-# ---- array: unit MIMs, dummy ring -----------------------------------------------------------
+# ---- array: unit MIMs, dummy ring ------------------------------------------------------------
 # p units on the left with their bottom-plate strip toward the axis; n units mirrored.
 set n_unit {0 0 1 0 2 0}
 for {set r 0} {$r < [llength $rows]} {incr r} {
@@ -187,7 +187,8 @@ foreach m {1 -1} {
     rect m4 [expr {$m*($xd + $tl)}] $y8 [expr {$m*($xd + $tl + $br_w)}] $y0
     # top and bottom rows, dummy column to unit column
     foreach y [list $y0 $y8] {
-        rect m4 [expr {$m*($xd + $sr)}] [expr {$y - $br_w/2}] [expr {$m*($xp + $tl)}] [expr {$y + $br_w/2}]
+        rect m4 [expr {$m*($xd + $sr)}] [expr {$y - $br_w/2}] [expr {$m*($xp + $tl)}] \
+            [expr {$y + $br_w/2}]
     }
 }
 # top row across the axis (the gate lines leave through the bottom row)
@@ -214,14 +215,19 @@ for {set r 1} {$r <= 7} {incr r} {
         }
     }
     foreach s {-1 1} {
-        rect m2 [expr {$s*$x_strap}] [expr {$y - $s_hy}] [expr {$s*($x_sh - 0.05)}] [expr {$y + $s_hy}]
-        rect m3 [expr {$s*$x_plate}] [expr {$y - $s_hy - 0.1}] [expr {$s*($x_sh + 0.05)}] [expr {$y + $s_hy + 0.1}]
-        via via2 [expr {$s*($x_strap - 0.05)}] [expr {$y - $s_hy + 0.05}] [expr {$s*($x_sh + 0.1)}] [expr {$y + $s_hy - 0.05}]
+        rect m2 [expr {$s*$x_strap}] [expr {$y - $s_hy}] [expr {$s*($x_sh - 0.05)}] \
+            [expr {$y + $s_hy}]
+        rect m3 [expr {$s*$x_plate}] [expr {$y - $s_hy - 0.1}] [expr {$s*($x_sh + 0.05)}] \
+            [expr {$y + $s_hy + 0.1}]
+        via via2 [expr {$s*($x_strap - 0.05)}] [expr {$y - $s_hy + 0.05}] \
+            [expr {$s*($x_sh + 0.1)}] [expr {$y + $s_hy - 0.05}]
         # the straps' outer part grown below the slice, clear of the axis
         set yb [expr {$y - $s_hy - $s_ext}]
         rect m2 [expr {$s*$x_strap}] $yb [expr {$s*$x_ext}] [expr {$y - $s_hy + 0.1}]
-        rect m3 [expr {$s*$x_plate}] [expr {$yb - 0.1}] [expr {$s*($x_ext + 0.05)}] [expr {$y - $s_hy}]
-        via via2 [expr {$s*($x_strap - 0.05)}] [expr {$yb + 0.05}] [expr {$s*($x_ext + 0.1)}] [expr {$y - $s_hy + 0.05}]
+        rect m3 [expr {$s*$x_plate}] [expr {$yb - 0.1}] [expr {$s*($x_ext + 0.05)}] \
+            [expr {$y - $s_hy}]
+        via via2 [expr {$s*($x_strap - 0.05)}] [expr {$yb + 0.05}] [expr {$s*($x_ext + 0.1)}] \
+            [expr {$y - $s_hy + 0.05}]
     }
     # gate pads on both ends joined over the top of the guard ring, up to the bit's gate line
     set yt [expr {$y + $s_ry - 0.125}]
@@ -236,12 +242,14 @@ for {set r 1} {$r <= 7} {incr r} {
     via via3 [expr {$x - 0.2}] $yv [expr {$x + 0.2}] [expr {$yv + 0.4}]
     # guard ring sides to the vss rails
     foreach s {-1 1} {
-        via mcon [expr {$s*$s_ring}] [expr {$y - $s_ry + 0.1}] [expr {$s*($s_ring + 0.17)}] [expr {$y + $s_ry - 0.1}]
+        via mcon [expr {$s*$s_ring}] [expr {$y - $s_ry + 0.1}] [expr {$s*($s_ring + 0.17)}] \
+            [expr {$y + $s_ry - 0.1}]
     }
 }
 set y_top_sw [expr {[row_y 1] + $s_ry + 0.3}]
 foreach s {-1 1} {
-    rect m1 [expr {$s*($s_ring - 0.08)}] [expr {$y_per - 0.8}] [expr {$s*($s_ring + 0.25)}] $y_top_sw
+    rect m1 [expr {$s*($s_ring - 0.08)}] [expr {$y_per - 0.8}] [expr {$s*($s_ring + 0.25)}] \
+        $y_top_sw
 }
 
 # ---- tank buses, and the loop resistance counted by hand -------------------------------------
@@ -274,7 +282,8 @@ foreach m {1 -1} {
     rect m5 $x1 $yb $x2 $yt
     for {set r 1} {$r <= 7} {incr r} {
         set y [row_y $r]
-        via via4 [expr {$x1 + $m*0.19}] [expr {$y - $th + 0.19}] [expr {$x2 - $m*0.19}] [expr {$y + $th - 0.19}]
+        via via4 [expr {$x1 + $m*0.19}] [expr {$y - $th + 0.19}] [expr {$x2 - $m*0.19}] \
+            [expr {$y + $th - 0.19}]
     }
     # entry from the pin at the ring's edge over the dummy column
     rect m5 [expr {$m*$x_ring}] [expr {-$we/2}] $x1 [expr {$we/2}]
@@ -295,15 +304,18 @@ foreach bit {2 1 0} {
         set x  [expr {$m*$xb($bit)}]
         set xx [expr {-$m*$xr($bit)}]
         set yj $yjog($bit)
-        rect m2 [expr {$x - $b_w/2}] [expr {$yj - $b_w/2}] [expr {$x + $b_w/2}] [expr {[row_y $r_top($bit)] + 0.3}]
+        rect m2 [expr {$x - $b_w/2}] [expr {$yj - $b_w/2}] [expr {$x + $b_w/2}] \
+            [expr {[row_y $r_top($bit)] + 0.3}]
         rect m2 $x [expr {$yj - $b_w/2}] [expr {$xx - $m*0.15}] [expr {$yj + $b_w/2}]
-        rect m2 [expr {$xx - 0.15}] [expr {$y_res_top - 0.2}] [expr {$xx + 0.15}] [expr {$yj + $b_w/2}]
-        via via1 [expr {$xx - 0.13}] [expr {$y_res_top - 0.2}] [expr {$xx + 0.13}] [expr {$y_res_top + 0.2}]
+        rect m2 [expr {$xx - 0.15}] [expr {$y_res_top - 0.2}] [expr {$xx + 0.15}] \
+            [expr {$yj + $b_w/2}]
+        via via1 [expr {$xx - 0.13}] [expr {$y_res_top - 0.2}] [expr {$xx + 0.13}] \
+            [expr {$y_res_top + 0.2}]
         place $c_rp R[expr {$m > 0 ? "P" : "N"}]$bit $xx $y_rc
     }
 }
 
-# ---- gate drive: per bit a gate inverter (b -> g) and a plate-pull inverter (g -> pl) ---------
+# ---- gate drive: per bit a gate inverter (b -> g) and a plate-pull inverter (g -> pl) --------
 set y_rb [expr {$y_rc - $rp_l/2 - $rr_ring}]   ;# resistor guard ring, bottom side
 foreach bit {2 1 0} {
     set xA $xa($bit)
@@ -312,23 +324,31 @@ foreach bit {2 1 0} {
         place $c_pa MP${nm}$bit $x $y_pm
         place $c_na MN${nm}$bit $x $y_nm
         # gate: PMOS bottom pad to NMOS top pad
-        rect m1 [expr {$x - 0.145}] [expr {$y_nm + $nn_pad}] [expr {$x + 0.145}] [expr {$y_pm - $pp_pad}]
+        rect m1 [expr {$x - 0.145}] [expr {$y_nm + $nn_pad}] [expr {$x + 0.145}] \
+            [expr {$y_pm - $pp_pad}]
         via via1 [expr {$x - 0.26}] [expr {$y_mid - 0.2}] $x [expr {$y_mid + 0.2}]
         # drains
-        via via1 [expr {$x + $pp_sd}] [expr {$y_pm - 0.6}] [expr {$x + $pp_sd + 0.26}] [expr {$y_pm + 0.6}]
-        via via1 [expr {$x + $nn_sd}] [expr {$y_nm - 0.35}] [expr {$x + $nn_sd + 0.26}] [expr {$y_nm + 0.35}]
+        via via1 [expr {$x + $pp_sd}] [expr {$y_pm - 0.6}] [expr {$x + $pp_sd + 0.26}] \
+            [expr {$y_pm + 0.6}]
+        via via1 [expr {$x + $nn_sd}] [expr {$y_nm - 0.35}] [expr {$x + $nn_sd + 0.26}] \
+            [expr {$y_nm + 0.35}]
         set yd [expr {$nm eq "A" ? $y_nm - 0.35 : $yl($bit)}]
         rect m2 [expr {$x + 0.25}] $yd [expr {$x + 0.55}] [expr {$y_pm + 0.6}]
         # sources to the rails, rings under the rails
         rect m1 [expr {$x - 0.75}] [expr {$y_pm + 0.6}] [expr {$x - $pp_sd}] [expr {$y_pm + 0.9}]
-        rect m1 [expr {$x - 0.75}] [expr {$y_pm + 0.6}] [expr {$x - $pp_sd - 0.23}] [expr {$y_pm + 1.7}]
-        via mcon [expr {$x - 0.6}] [expr {$y_pm + $pp_ring}] [expr {$x + 0.6}] [expr {$y_pm + $pp_ring + 0.17}]
+        rect m1 [expr {$x - 0.75}] [expr {$y_pm + 0.6}] [expr {$x - $pp_sd - 0.23}] \
+            [expr {$y_pm + 1.7}]
+        via mcon [expr {$x - 0.6}] [expr {$y_pm + $pp_ring}] [expr {$x + 0.6}] \
+            [expr {$y_pm + $pp_ring + 0.17}]
         # the unused gate pads, grown to the minimum met1 area
-        rect m1 [expr {$x - 0.155}] [expr {$y_pm + $pp_pad}] [expr {$x + 0.155}] [expr {$y_pm + 1.5}]
-        rect m1 [expr {$x - 0.145}] [expr {$y_nm - 0.95}] [expr {$x + 0.145}] [expr {$y_nm - $nn_pad}]
+        rect m1 [expr {$x - 0.155}] [expr {$y_pm + $pp_pad}] [expr {$x + 0.155}] \
+            [expr {$y_pm + 1.5}]
+        rect m1 [expr {$x - 0.145}] [expr {$y_nm - 0.95}] [expr {$x + 0.145}] \
+            [expr {$y_nm - $nn_pad}]
         rect m1 [expr {$x - 0.7}] [expr {$y_nm - 0.5}] [expr {$x - $nn_sd}] [expr {$y_nm - 0.2}]
         rect m1 [expr {$x - 0.7}] [expr {$y_nm - $nn_ring}] [expr {$x - 0.4}] [expr {$y_nm - 0.2}]
-        via mcon [expr {$x - 0.6}] [expr {$y_nm - $nn_ring - 0.17}] [expr {$x + 0.6}] [expr {$y_nm - $nn_ring}]
+        via mcon [expr {$x - 0.6}] [expr {$y_nm - $nn_ring - 0.17}] [expr {$x + 0.6}] \
+            [expr {$y_nm - $nn_ring}]
     }
     # input b from the bottom edge to the gate inverter
     rect m2 [expr {$xA - 0.5}] $y_bot [expr {$xA - 0.2}] [expr {$y_mid + 0.2}]
@@ -341,7 +361,8 @@ foreach bit {2 1 0} {
     set yj [expr {$xs == $xg($bit) ? $y_mid : $y_gj}]
     rect m4 [expr {$xs - $g_w/2}] [expr {$y_mid - 0.2}] [expr {$xs + $g_w/2}] [expr {$yj + $g_w/2}]
     rect m4 $xs [expr {$yj - $g_w/2}] $xg($bit) [expr {$yj + $g_w/2}]
-    rect m4 [expr {$xg($bit) - $g_w/2}] [expr {$yj - $g_w/2}] [expr {$xg($bit) + $g_w/2}] [expr {[row_y $r_top($bit)] + $s_ry + 1.2}]
+    rect m4 [expr {$xg($bit) - $g_w/2}] [expr {$yj - $g_w/2}] [expr {$xg($bit) + $g_w/2}] \
+        [expr {[row_y $r_top($bit)] + $s_ry + 1.2}]
     # pl: plate-pull drain to both pull resistor bottoms
     set y $yl($bit)
     via via2 [expr {$xB + 0.2}] [expr {$y - 0.2}] [expr {$xB + 0.6}] [expr {$y + 0.2}]

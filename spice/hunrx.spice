@@ -1,18 +1,8 @@
-* hunrx -- HUNRX receiver top level: frontend, I/Q passive mixer with LO buffers, two TIAs, bias.
-* Hand-written.  Two subcircuits:
-*   hunrx_open  every feedback loop open on a pair of ports (LNA CMFB lcmo-lcmg; TIA I and Q:
-*               op-fp, on-fn, cmo-cmi) and the tank nodes brought out, for the stability and
-*               feedback benches, which join each pair through a Tian probe or a wire;
-*   hunrx       the product: hunrx_open with every pair joined.  Its baseband pins are the
-*               joined TIA outputs.
-* Pins of hunrx:
-*   rfp rfn                  RF in, 100 ohm differential source, AC-coupled on the board
-*   lo0 lo90 lo180 lo270     25 % LO phases, 0..vdd; lo0 = I+, lo90 = Q+
-*   bbip bbin bbqp bbqn      baseband out, common mode 0.5 V
-*   b2 b1 b0                 band code, CMOS; 0 = most capacitance = lowest band
-*   en                       CMOS; 0 turns every current off and stops the LO buffers
-*   ibias                    50 uA into the IP from a bench source fed by vdd
-*   vdd vss
+* ----------------------------------------------------------------------------------------------
+* hunrx.spice -- receiver top level, loops open and joined
+* ----------------------------------------------------------------------------------------------
+
+* ---- hunrx_open: every loop open on a pair of ports, tank nodes out --------------------------
 .subckt hunrx_open rfp rfn lo0 lo90 lo180 lo270 b2 b1 b0 en ibias vdd vss outp outn
 + lcmo lcmg iop ifp ion ifn icmo icmi qop qfp qon qfn qcmo qcmi
 xfe   rfp rfn outp outn b2 b1 b0 vbp_mp vbn_id1 vbp vxref lcmo lcmg en vdd vss frontend
@@ -29,6 +19,7 @@ xwl_bias vbn_id1 vbp_mp vbn vbp vxref vcm vss wl_bias
 xwl_top  outp outn ip in qp qn iop ion qop qon vbn_id1 vbp_mp vbn vbp vxref vcm vss wl_top
 .ends hunrx_open
 
+* ---- hunrx: the product, every loop joined ---------------------------------------------------
 .subckt hunrx rfp rfn lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn b2 b1 b0 en ibias vdd vss
 x1 rfp rfn lo0 lo90 lo180 lo270 b2 b1 b0 en ibias vdd vss outp outn
 + lcm lcm bbip bbip bbin bbin icm icm bbqp bbqp bbqn bbqn qcm qcm hunrx_open

@@ -1,11 +1,15 @@
-"""Check one leaf netlist written by xschem: it exists, holds `.subckt LEAF` and `.ends`, every
-MOS line carries junction areas (ad, as, pd, ps), and xschem's log has no error.  Exit 1 if not."""
+# ----------------------------------------------------------------------------------------------
+# check_netlist.py -- sanity of one xschem leaf netlist
+# ----------------------------------------------------------------------------------------------
+# Usage: check_netlist.py NETLIST LEAF; exits 1 on a fault.
 import re
 import sys
 from pathlib import Path
 
 
 def check(path: Path, leaf: str) -> list[str]:
+    """The netlist exists, holds `.subckt LEAF` and `.ends`, every MOS line carries junction
+    areas (ad, as, pd, ps), and xschem's log has no error."""
     faults = []
     if not path.is_file():
         return [f"{path}: no netlist was written"]

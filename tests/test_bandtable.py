@@ -8,7 +8,7 @@ import bandtable
 from measure import MeasureError
 from test_measure import FREQ, rlc, write_wrdata
 
-# ---- synthetic tune data ------------------------------------------------------------------------
+# ---- synthetic tune data ---------------------------------------------------------------------
 # code k peaks at PEAKS[k] at tt; the other corners sit SHIFT away, Q 12, flat gain 5
 PEAKS = [1.70e9, 1.80e9, 1.90e9, 2.00e9, 2.15e9, 2.35e9, 2.60e9, 2.90e9]
 SHIFT = {"tt": 1.0, "ss_hot": 0.95, "ss_cold": 0.95, "ff_cold": 1.06}
@@ -30,7 +30,7 @@ def write(folder, data):
                          [mag.astype(complex), np.full(freq.size, 100 + 0j)])
 
 
-# ---- choice -------------------------------------------------------------------------------------
+# ---- choice ----------------------------------------------------------------------------------
 def test_known_choice():
     _, chosen = bandtable.choose(synth())
     # band 38 (2.57-2.62 GHz) sits between the tt peak of code 6 (2.60) and its ss peak (2.47)

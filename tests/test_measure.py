@@ -1,4 +1,6 @@
-"""Known-answer tests of benches/measure.py on synthetic wrdata files."""
+# ----------------------------------------------------------------------------------------------
+# test_measure.py -- known answers of benches/measure.py
+# ----------------------------------------------------------------------------------------------
 import math
 
 import numpy as np
@@ -29,7 +31,7 @@ def rlc(freq, f0, r, q):
 FREQ = np.linspace(1.3e9, 3.5e9, 2201)
 
 
-# --- reading -------------------------------------------------------------------------------
+# ---- reading ---------------------------------------------------------------------------------
 def test_read_missing(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         measure.read_wrdata(tmp_path / "none.dat", "r")
@@ -84,7 +86,7 @@ def test_params_missing_and_garbled(tmp_path):
         measure.read_params(p, ("tlo", "va"))
 
 
-# --- peak and S11 ---------------------------------------------------------------------------
+# ---- peak and S11 ----------------------------------------------------------------------------
 def test_peak_known():
     f0 = 2.0123e9
     fpk, _ = measure.peak(FREQ, np.abs(rlc(FREQ, f0, 500, 10)))
@@ -99,7 +101,8 @@ def test_peak_at_edge_fails():
 def test_s11_known():
     assert measure.s11_db(100.0) == -300
     assert math.isclose(measure.s11_db(300.0), 20 * math.log10(0.5), abs_tol=1e-9)
-    assert math.isclose(measure.s11_db(complex(100, 100)), 20 * math.log10(abs(100j / (200 + 100j))))
+    assert math.isclose(measure.s11_db(complex(100, 100)),
+                        20 * math.log10(abs(100j / (200 + 100j))))
 
 
 def make_tune(tmp, peaks, zins):
@@ -129,7 +132,7 @@ def test_tune_missing_code(tmp_path):
         measure.tune(tmp_path)
 
 
-# --- fbloop ---------------------------------------------------------------------------------
+# ---- fbloop ----------------------------------------------------------------------------------
 def make_fbloop(tmp, gm_state0, gm_state1, r=1000.0):
     for state, gms in ((0, gm_state0), (1, gm_state1)):
         for code in range(8):
@@ -159,7 +162,7 @@ def test_fbloop_sign(tmp_path):
     assert math.isclose(fig["g_worst"], -0.4, rel_tol=1e-3)
 
 
-# --- loop gain ------------------------------------------------------------------------------
+# ---- loop gain -------------------------------------------------------------------------------
 LOGF = np.logspace(3, 10, 351)
 
 
@@ -239,7 +242,7 @@ def test_lnacm_worst(tmp_path, order):
     assert abs(measure.lnacm(tmp_path)["pm_deg"] - exact_pm(1000.0, 1e4, 5e6)) < 0.3
 
 
-# --- conversion gain and power --------------------------------------------------------------
+# ---- conversion gain and power ---------------------------------------------------------------
 def make_conv(tmp, di, dq, va=4.472e-3, flo=2.3e9, idd=-8e-3, vdd=1.8, ripple=0.05):
     """A record with a known baseband step, supply current and lo0 gate waveform."""
     tlo = 1 / flo
@@ -313,7 +316,7 @@ def test_conv_short_record(tmp_path):
         measure.conv(tmp_path)
 
 
-# --- start-up -------------------------------------------------------------------------------
+# ---- start-up --------------------------------------------------------------------------------
 # A schedule of eight slots 300 ns apart: en 20 ns into a slot, the kick 200 ns after en, the
 # slot's end 80 ns after the kick; then the three checkpoints.  Grid 50 ps, so every instant
 # below falls on a sample.

@@ -1,5 +1,7 @@
-"""Tests of the noise figure referred to a 290 K source (benches/nf290.py): unit cases, and
-ngspice runs of tests/cases/nf_case.sp at -40 C and 85 C with known answers."""
+# ----------------------------------------------------------------------------------------------
+# test_nf290.py -- known answers of the 290 K noise figure
+# ----------------------------------------------------------------------------------------------
+# Unit cases, and ngspice runs of tests/cases/nf_case.sp at -40 C and 85 C.
 import math
 import subprocess
 from pathlib import Path

@@ -4,11 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {HUNRX bias: mirror tree from the 50 uA bench reference into ibias.
-vbn: the reference diode itself (nfet L 1, W 20 at 50 uA: 10 uA per W 4), vbp: a PMOS diode (pfet L 1, W 8 at 10 uA),
-vbn_id1: the ID1 switches' gate (vdd with en), vbp_mp: PMOS diode for MP with a b2-switched leg
-(+45 % at codes 0-3, where the tank's ZL is lower), vxref (0.45 V) and vcm (0.5 V): 50 uA into poly strings.
-en = 0 dumps ibias to vss, pulls every NMOS line to vss and every PMOS line to vdd.} -40 -560 0 0 0.3 0.3 {}
+T {* ----------------------------------------------------------------------------------------------
+* bias.sch -- mirror tree, bias lines and reference voltages
+* ----------------------------------------------------------------------------------------------
+} -40 -560 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -380 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -400 -350 0 0 {name=p2 lab=en}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=b2}
@@ -43,7 +42,8 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l14 lab=b2b}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
 
-T {Reference: ibias passes S1 (on with en) into the diode MR; S2 dumps it to vss when en = 0, S3 then holds vbn at vss} 0 110 0 0 0.15 0.15 {}
+T {Reference: ibias passes S1 (on with en) into the diode MR; S2 dumps it to vss when en = 0,
+S3 then holds vbn at vss} 0 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MS1 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l17 lab=en}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l18 lab=ibias}
@@ -66,7 +66,9 @@ C {devices/lab_pin.sym} 620 170 0 0 {name=l30 lab=vbn}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l32 lab=vss}
 
-T {vbp: 100 uA (MN1, W 40) into the PMOS diode MPD (L 1, W 80: 10 uA per W 8); the line drives about 15 pF of mirror gates in the TIAs and the LNA, so 100 uA slews it in about 0.2 us at start-up; S4 pulls vbp to vdd when en = 0} 0 310 0 0 0.15 0.15 {}
+T {vbp: 100 uA (MN1, W 40) into the PMOS diode MPD (L 1, W 80: 10 uA per W 8); the line drives
+about 15 pF of mirror gates in the TIAs and the LNA, so 100 uA slews it in about 0.2 us at start-up;
+S4 pulls vbp to vdd when en = 0} 0 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN1 W=40 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l33 lab=vbn}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l34 lab=vbp}
@@ -83,7 +85,8 @@ C {devices/lab_pin.sym} 420 370 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l43 lab=vbp}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l44 lab=vdd}
 
-T {vbn_id1: the gate of the LNA's ID1 switches, vdd with en and 0 without: an inverter from enb (the sinks' current is set by their poly resistors and vxref)} 0 510 0 0 0.15 0.15 {}
+T {vbn_id1: the gate of the LNA's ID1 switches, vdd with en and 0 without: an inverter from enb (the
+sinks' current is set by their poly resistors and vxref)} 0 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPI W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l45 lab=enb}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l46 lab=vdd}
@@ -95,7 +98,9 @@ C {devices/lab_pin.sym} 220 570 0 0 {name=l50 lab=vbn_id1}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l52 lab=vss}
 
-T {MP bias: 62.5 uA (MN2, W 25) plus a 30 uA leg (MN3, W 12, through SL, on when b2 = 0) into MPM (L 0.25, W 5 = MP/2, same finger as MP): g 0.37-0.45 over the codes at tt with the tank bus resistance in; the leg makes up the coil's lower Rp at codes 0-3} 0 710 0 0 0.15 0.15 {}
+T {MP bias: 62.5 uA (MN2, W 25) plus a 30 uA leg (MN3, W 12, through SL, on when b2 = 0) into
+MPM (L 0.25, W 5 = MP/2, same finger as MP): g 0.37-0.45 over the codes at tt with the tank bus
+resistance in; the leg makes up the coil's lower Rp at codes 0-3} 0 710 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN2 W=25 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=vbn}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l67 lab=vbp_mp}
@@ -125,7 +130,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=CMPB model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1000 770 0 0 {name=l86 lab=vbp_mp}
 C {devices/lab_pin.sym} 1000 830 0 0 {name=l87 lab=vdd}
 
-T {vxref, vcm: 50 uA (5 x MPD) into res_high_po strings of about 10 k each (vxref 0.50 V, vcm 0.50 V at tt), decoupled by 0.8 pF; the voltage follows the poly corner (vxref 0.44 V at ss, 85 C, res low; 0.55 V at ss_hot, where M1's gate reaches 1.46 V), and the loops are judged against these nodes} 0 910 0 0 0.15 0.15 {}
+T {vxref, vcm: 50 uA (5 x MPD) into res_high_po strings of about 10 k each (vxref 0.50 V, vcm
+0.50 V at tt), decoupled by 0.8 pF; the voltage follows the poly corner (vxref 0.44 V at ss, 85 C,
+res low; 0.55 V at ss_hot, where M1's gate reaches 1.46 V), and the loops are judged against these
+nodes} 0 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MP2 W=40 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l88 lab=vbp}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l89 lab=vdd}

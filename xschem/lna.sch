@@ -4,14 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {HUNRX lna: combined-feedback common-gate LNA, differential.
-Per side: M1 common gate (source = RF input), M2 lvt cascode into the tank node,
-ID1 sink (a poly resistor with an NMOS switch at its ground end), CCC from each input to the opposite M1 gate (negative feedback,
-gm boosting), MP cross-coupled PMOS: gate AC-coupled from its own tank node, drain into the
-opposite input (positive feedback, g = gmMP*ZL). CMFB: input common mode sensed by 2 x 10 k,
-two-stage error amplifier (lvt PMOS pair, NMOS common source) against vxref, output cmo;
-cmg (joined to cmo one level up: the loop's break point) drives both M1 gates through 2.5 k.
-M2 gates follow en through two inverters, so en = 0 turns the signal path off.} -40 -560 0 0 0.3 0.3 {}
+T {* ----------------------------------------------------------------------------------------------
+* lna.sch -- differential combined-feedback common-gate LNA
+* ----------------------------------------------------------------------------------------------
+} -40 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=rfp}
 C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=rfn}
 C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=outp}
@@ -26,7 +22,9 @@ C {devices/ipin.sym} -400 -80 0 0 {name=p11 lab=en}
 C {devices/iopin.sym} -400 -50 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -400 -20 0 0 {name=p13 lab=vss}
 
-T {M1: gm about 22 mS at 2 mA (tt): the noise term falls as 1/gm1, the input runs overmatched within the S11 limit; L 0.15 (longer L gives more channel noise in this kit); 12 fingers of 10 um} 0 -90 0 0 0.15 0.15 {}
+T {M1: gm about 22 mS at 2 mA (tt): the noise term falls as 1/gm1, the input runs overmatched within
+the S11 limit; L 0.15 (longer L gives more channel noise in this kit);
+12 fingers of 10 um} 0 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1P W=120 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=gp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=dp}
@@ -37,7 +35,8 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=gn}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l6 lab=dn}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 lab=rfn}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-T {M2: lvt cascode, gate at vdd, so M1 keeps about 0.4 V Vds at ss_cold; same width as M1} 400 -90 0 0 0.15 0.15 {}
+T {M2: lvt cascode, gate at vdd, so M1 keeps about 0.4 V Vds at ss_cold;
+same width as M1} 400 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2P W=80 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=vcas}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l10 lab=outp}
@@ -49,7 +48,8 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l14 lab=outn}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=dn}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
 
-T {ID1 switch: nfet at the ground end of the sink, gate vbn_id1 (vdd with en): about 15 ohm on, so the resistor sets the current; off with en = 0} 0 110 0 0 0.15 0.15 {}
+T {ID1 switch: nfet at the ground end of the sink, gate vbn_id1 (vdd with en): about 15 ohm on,
+so the resistor sets the current; off with en = 0} 0 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MIP W=40 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l17 lab=vbn_id1}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l18 lab=sp}
@@ -60,7 +60,10 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l21 lab=vbn_id1}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l22 lab=sn}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l24 lab=vss}
-T {ID1 resistor: about 230 ohm (0.49 sq, 10 um wide) from each input; the CMFB holds the input at vxref (0.5 V at tt), a poly replica, so I = vxref/R tracks the reference current (about 2.1 mA) by a ratio of poly resistors. Its noise term is Rs/R: the highest vxref that M1's gate headroom allows at ss_hot keeps R large} 400 110 0 0 0.15 0.15 {}
+T {ID1 resistor: about 230 ohm (0.49 sq, 10 um wide) from each input; the CMFB holds the
+input at vxref (0.5 V at tt), a poly replica, so I = vxref/R tracks the reference current (about
+2.1 mA) by a ratio of poly resistors. Its noise term is Rs/R: the highest vxref that M1's gate
+headroom allows at ss_hot keeps R large} 400 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RDP W=10 L=4.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l25 lab=rfp}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l26 lab=sp}
@@ -70,14 +73,18 @@ C {devices/lab_pin.sym} 600 170 0 0 {name=l28 lab=rfn}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l29 lab=sn}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=vss}
 
-T {CCC: about 5 pF in four 25 um units, about 55 x Cgs of M1, so the opposite input drives M1's gate fully (the gm boost: 2 pF read 0.1 dB more noise figure at ss, 85 C, res low); top plate on the RF pin, so the bottom plate's substrate capacitance sits on the gate} 0 310 0 0 0.15 0.15 {}
+T {CCC: about 5 pF in four 25 um units, about 55 x Cgs of M1, so the opposite input drives M1's gate
+fully (the gm boost: 2 pF read 0.1 dB more noise figure at ss, 85 C, res low); top
+plate on the RF pin, so the bottom plate's substrate capacitance sits on the
+gate} 0 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l31 lab=rfp}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l32 lab=gn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l33 lab=rfn}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l34 lab=gp}
-T {M1 gate feeds: 2.5 k from cmg; with the 5 pF CCC the gate pole stays near 13 MHz for the CMFB; negligible RF loss against the CCC} 400 310 0 0 0.15 0.15 {}
+T {M1 gate feeds: 2.5 k from cmg; with the 5 pF CCC the gate pole stays near 13 MHz for the CMFB;
+negligible RF loss against the CCC} 400 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RGP W=1 L=6.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l35 lab=gp}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l36 lab=cmg}
@@ -87,7 +94,10 @@ C {devices/lab_pin.sym} 600 370 0 0 {name=l38 lab=gn}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l39 lab=cmg}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l40 lab=vss}
 
-T {MP: gmMP about 0.5 mS at 90-125 uA, strong inversion (Vov about 0.3 V) for a small temperature swing; g = gmMP*ZL 0.37-0.45 over codes at tt; L 0.25: at L 0.5 its transconductance lagged 30 degrees at 3 GHz, which showed at the RF pins as 0.28 pF and cost S11} 0 510 0 0 0.15 0.15 {}
+T {MP: gmMP about 0.5 mS at 90-125 uA, strong inversion (Vov about 0.3 V) for a small temperature
+swing; g = gmMP*ZL 0.37-0.45 over codes at tt; L 0.25: at L 0.5 its transconductance
+lagged 30 degrees at 3 GHz, which showed at the RF pins as 0.28 pF and cost
+S11} 0 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPP W=10 L=0.25 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l41 lab=mgp}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l42 lab=vdd}
@@ -98,7 +108,8 @@ C {devices/lab_pin.sym} 180 600 0 0 {name=l45 lab=mgn}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l47 lab=rfp}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l48 lab=vdd}
-T {MP gate coupling: 0.5 pF, 25 x MP's Cgs, so the tank swing reaches the gate; with 20 k the corner is 16 MHz} 400 510 0 0 0.15 0.15 {}
+T {MP gate coupling: 0.5 pF, 25 x MP's Cgs, so the tank swing reaches the gate; with 20 k the
+corner is 16 MHz} 400 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=CMP model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 570 0 0 {name=l49 lab=outp}
 C {devices/lab_pin.sym} 400 630 0 0 {name=l50 lab=mgp}
@@ -130,7 +141,8 @@ C {devices/lab_pin.sym} 380 800 0 0 {name=l65 lab=vbpc}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l67 lab=tail}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l68 lab=vdd}
-T {CMFB pair: lvt PMOS, so a 0.45 V input leaves the tail headroom at ss_cold; L 1 for offset} 600 710 0 0 0.15 0.15 {}
+T {CMFB pair: lvt PMOS, so a 0.45 V input leaves the tail
+headroom at ss_cold; L 1 for offset} 600 710 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MA W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l69 lab=cms}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l70 lab=tail}
@@ -153,7 +165,9 @@ C {devices/lab_pin.sym} 1220 770 0 0 {name=l82 lab=x}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l84 lab=vss}
 
-T {CMFB second stage: NMOS common source (its gate sits at the mirror's 0.6 V), 80 uA PMOS source: slews the gate network (2 x 5 pF) at start-up; cmo reaches the 1.2-1.46 V the M1 gates need} 0 910 0 0 0.15 0.15 {}
+T {CMFB second stage: NMOS common source (its gate sits at the mirror's 0.6 V), 80 uA PMOS source:
+slews the gate network (2 x 5 pF) at start-up; cmo reaches the
+1.2-1.46 V the M1 gates need} 0 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M2S W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l85 lab=x}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l86 lab=cmo}
@@ -164,11 +178,13 @@ C {devices/lab_pin.sym} 180 1000 0 0 {name=l89 lab=vbpc}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l90 lab=vdd}
 C {devices/lab_pin.sym} 220 1030 0 0 {name=l91 lab=cmo}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l92 lab=vdd}
-T {Miller capacitor: about 1.25 pF sets the CMFB crossover near 2-6 MHz, below the M1 gate pole (2.5 k with 5 pF of CCC and Cgs per gate)} 400 910 0 0 0.15 0.15 {}
+T {Miller capacitor: about 1.25 pF sets the CMFB crossover near 2-6 MHz, below the M1 gate pole
+(2.5 k with 5 pF of CCC and Cgs per gate)} 400 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 970 0 0 {name=l93 lab=x}
 C {devices/lab_pin.sym} 400 1030 0 0 {name=l94 lab=cmo}
-T {en buffer to the cascode gates: two inverters (small: they switch only with en)} 600 910 0 0 0.15 0.15 {}
+T {en buffer to the cascode gates: two inverters (small: they switch only
+with en)} 600 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MI1P W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l95 lab=en}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l96 lab=vdd}
@@ -189,7 +205,8 @@ C {devices/lab_pin.sym} 1180 1000 0 0 {name=l107 lab=enb}
 C {devices/lab_pin.sym} 1220 970 0 0 {name=l108 lab=vcas}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l110 lab=vss}
-T {Cascode gate decoupling: 1 pF holds vcas at AC ground against the inverter's on-resistance} 1400 910 0 0 0.15 0.15 {}
+T {Cascode gate decoupling: 1 pF holds vcas at AC ground against the
+inverter's on-resistance} 1400 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1000 0 0 {name=CD model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 970 0 0 {name=l111 lab=vcas}
 C {devices/lab_pin.sym} 1400 1030 0 0 {name=l112 lab=vss}

@@ -4,8 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {tia: first-order TIA on a fully differential Miller two-stage OTA with CMFB. R_F and C_F run from fp to inn and from fn to inp; op-fp, on-fn and cmo-cmi are joined one level up (loop break points). inp to op is non-inverting in the OTA, so v(op)-v(on) = +R_F (i_inp - i_inn).} -400 -160 0 0 0.3 0.3 {}
-T {Start-up: MDP/MDN sense an input above about 0.75 V and pull det low; MUP/MUN then lift x1p/x1n so the second stage pulls the outputs and, through R_F, the inputs back to 0.5 V. All four are off in normal use.} -400 -110 0 0 0.3 0.3 {}
+T {* ----------------------------------------------------------------------------------------------
+* tia.sch -- first-order TIA on a two-stage Miller OTA
+* ----------------------------------------------------------------------------------------------
+} -400 -340 0 0 0.3 0.3 {}
+T {Start-up: MDP/MDN sense an input above about 0.75 V and pull det low; MUP/MUN then lift x1p/x1n,
+so the second stage pulls the outputs and, through R_F, the inputs back to 0.5 V. All four are
+off in normal use.} -400 -200 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=op}
@@ -30,7 +35,8 @@ C {devices/lab_pin.sym} 700 30 0 1 {name=l5 sig_type=std_logic lab=x1p}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 700 0 0 1 {name=l8 sig_type=std_logic lab=tail}
-T {MP1: lvt pair 120 uA each: gm 1.4 mS, L=0.7 for gm/gds ~30; Vsg 0.5-0.7 V leaves tail headroom at 0.5 V CM} 620 60 0 0 0.2 0.2 {}
+T {MP1: lvt pair 120 uA each: gm 1.4 mS, L=0.7 for gm/gds ~30; Vsg 0.5-0.7 V leaves tail
+headroom at 0.5 V CM} 620 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 0 0 0 {name=MP2 W=160 L=0.7 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 30 0 1 {name=l9 sig_type=std_logic lab=x1n}
 C {devices/lab_pin.sym} 1140 0 0 0 {name=l10 sig_type=std_logic lab=inn}
@@ -42,7 +48,8 @@ C {devices/lab_pin.sym} 2620 -30 0 1 {name=l21 sig_type=std_logic lab=x1p}
 C {devices/lab_pin.sym} 2580 0 0 0 {name=l22 sig_type=std_logic lab=cmi}
 C {devices/lab_pin.sym} 2620 30 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {MNL1: lvt, the whole 120 uA load = 3 x MCD, so no fixed share from vbn sets the CM error and the CMFB can sink twice the load; L=1 for low flicker} 2540 60 0 0 0.2 0.2 {}
+T {MNL1: lvt, the whole 120 uA load = 3 x MCD, so no fixed share from vbn sets the CM error and the
+CMFB can sink twice the load; L=1 for low flicker} 2540 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=MNL2 W=36 L=1 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l25 sig_type=std_logic lab=x1n}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l26 sig_type=std_logic lab=cmi}
@@ -54,7 +61,8 @@ C {devices/lab_pin.sym} 700 170 0 1 {name=l29 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 660 200 0 0 {name=l30 sig_type=std_logic lab=x1p}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 700 200 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {MN2P: lvt CS 300 uA: gm 3.9 mS puts output pole >5x crossover; Vgs ~0.6 V keeps pair in saturation} 620 260 0 0 0.2 0.2 {}
+T {MN2P: lvt CS 300 uA: gm 3.9 mS puts output pole >5x crossover; Vgs ~0.6 V keeps
+pair in saturation} 620 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 200 0 0 {name=MN2N W=60 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 170 0 1 {name=l33 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 1140 200 0 0 {name=l34 sig_type=std_logic lab=x1n}
@@ -77,11 +85,13 @@ C {sky130_fd_pr/res_high_po.sym} 2600 200 0 0 {name=RZP W=1 L=13 model=res_high_
 C {devices/lab_pin.sym} 2600 170 0 1 {name=l45 sig_type=std_logic lab=x1p}
 C {devices/lab_pin.sym} 2600 230 0 1 {name=l46 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 2580 200 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {RZP: Rz 4.6 k: Miller LHP zero ~75 MHz gives phase lead for the all-switches-off loop (3.8 k left 60 deg at 85 C, low-resistance poly)} 2540 260 0 0 0.2 0.2 {}
+T {RZP: Rz 4.6 k: Miller LHP zero ~75 MHz gives phase lead for the all-switches-off loop
+(3.8 k left 60 deg at 85 C, low-resistance poly)} 2540 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CCP model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l48 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l49 sig_type=std_logic lab=op}
-T {CCP: Cc 0.50 pF: GBW = gm1/(2 pi Cc) ~440 MHz; bottom plate on low-Z output} 140 460 0 0 0.2 0.2 {}
+T {CCP: Cc 0.50 pF: GBW = gm1/(2 pi Cc) ~440 MHz; bottom plate on low-Z
+output} 140 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 680 400 0 0 {name=RZN W=1 L=13 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 680 370 0 1 {name=l50 sig_type=std_logic lab=x1n}
 C {devices/lab_pin.sym} 680 430 0 1 {name=l51 sig_type=std_logic lab=zn}
@@ -99,7 +109,8 @@ T {RFP: R_F 14.0 k: transimpedance} 1580 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 400 0 0 {name=CFP model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 370 0 1 {name=l58 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 2120 430 0 1 {name=l59 sig_type=std_logic lab=fp}
-T {CFP: C_F 0.40 pF: R_F C_F pole 28 MHz, closed-loop -3 dB ~22 MHz with the mixer at 2.2 k} 2060 460 0 0 0.2 0.2 {}
+T {CFP: C_F 0.40 pF: R_F C_F pole 28 MHz, closed-loop -3 dB ~22 MHz with
+the mixer at 2.2 k} 2060 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 400 0 0 {name=RFN W=1 L=42 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2600 370 0 1 {name=l60 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 2600 430 0 1 {name=l61 sig_type=std_logic lab=inp}
@@ -112,7 +123,8 @@ T {CFN: matched to CFP} 140 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 600 0 0 {name=CIN1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 570 0 1 {name=l65 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 680 630 0 1 {name=l66 sig_type=std_logic lab=inn}
-T {CIN1: C_in 2x1 pF anti-parallel: absorbs LO-rate current, symmetric plates} 620 660 0 0 0.2 0.2 {}
+T {CIN1: C_in 2x1 pF anti-parallel: absorbs LO-rate current, symmetric
+plates} 620 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 600 0 0 {name=CIN2 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 570 0 1 {name=l67 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1160 630 0 1 {name=l68 sig_type=std_logic lab=inp}
@@ -140,13 +152,15 @@ C {devices/lab_pin.sym} 700 830 0 1 {name=l79 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 660 800 0 0 {name=l80 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 700 770 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 800 0 1 {name=l82 sig_type=std_logic lab=vdd}
-T {MCTA: 40 uA half tail = 4 x vbp unit; split in two so RDG degenerates the pair with no DC drop} 620 860 0 0 0.2 0.2 {}
+T {MCTA: 40 uA half tail = 4 x vbp unit; split in two so RDG degenerates the
+pair with no DC drop} 620 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 800 0 0 {name=MC1 W=48 L=0.5 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 830 0 1 {name=l83 sig_type=std_logic lab=cmo}
 C {devices/lab_pin.sym} 1140 800 0 0 {name=l84 sig_type=std_logic lab=cms}
 C {devices/lab_pin.sym} 1180 770 0 1 {name=l85 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 1180 800 0 1 {name=l86 sig_type=std_logic lab=sa}
-T {MC1: lvt CM sense pair, 40 uA each from its own half tail; works with gates at 0.5 V} 1100 860 0 0 0.2 0.2 {}
+T {MC1: lvt CM sense pair, 40 uA each from its own half tail; works with
+gates at 0.5 V} 1100 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 800 0 0 {name=MC2 W=48 L=0.5 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1660 830 0 1 {name=l87 sig_type=std_logic lab=cdm}
 C {devices/lab_pin.sym} 1620 800 0 0 {name=l88 sig_type=std_logic lab=vcm}
@@ -158,7 +172,8 @@ C {devices/lab_pin.sym} 2140 770 0 1 {name=l91 sig_type=std_logic lab=cmo}
 C {devices/lab_pin.sym} 2100 800 0 0 {name=l92 sig_type=std_logic lab=cmo}
 C {devices/lab_pin.sym} 2140 830 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2140 800 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {MCD: lvt diode 40 uA, 1:3 to MNL, W 12: cmo ~0.6 V (0.76 V before) keeps MC1 out of triode at ff, 85 C, low vcm, and lets the CMFB pull a low output back} 2060 860 0 0 0.2 0.2 {}
+T {MCD: lvt diode 40 uA, 1:3 to MNL, W 12: cmo ~0.6 V keeps MC1 out of triode at ff, 85 C, low vcm,
+and lets the CMFB pull a low output back} 2060 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 800 0 0 {name=MCD2 W=12 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 770 0 1 {name=l95 sig_type=std_logic lab=cdm}
 C {devices/lab_pin.sym} 2580 800 0 0 {name=l96 sig_type=std_logic lab=cdm}
@@ -205,5 +220,7 @@ C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=RDG W=1 L=54 model=res_high_
 C {devices/lab_pin.sym} 200 1170 0 1 {name=l123 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 200 1230 0 1 {name=l124 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l125 sig_type=std_logic lab=vss}
-T {RDG: 18 k between the pair's sources: cuts the sense gm about 3x, so with the 1:3 mirror the CM loop keeps its old gain and phase margin} 140 1260 0 0 0.2 0.2 {}
-T {vbn: no device left on it (the CMFB carries the whole first-stage load); the port stays for the level above} -400 540 0 0 0.2 0.2 {}
+T {RDG: 18 k between the pair's sources: cuts the sense gm about 3x, which the 1:3 mirror makes up,
+so the CM loop gain and phase margin are those of a 1:1 mirror without RDG} 140 1260 0 0 0.2 0.2 {}
+T {vbn: no device on it (the CMFB carries the whole first-stage load); the port stays for the level
+above} -400 540 0 0 0.2 0.2 {}
