@@ -59,16 +59,18 @@ p1db: netlist layout
 	  --at va=$(P1DB_VA) -j 3 --out build/signoff/run9p1db || [ $$? -eq 1 ]
 	$(PYTHON) doc/p1db.py build/signoff/run9p1db $(RECORDS)/p1db.csv
 
-# the model's records from the model runs of a whole `signoff run` (RUN): cascade IIP3 across
-# each band, two tones through the model, power by block on transistors
+# from the model runs of a whole `signoff run` (RUN): cascade IIP3 across each band, two tones
+# through the model and on transistors, power by block, the LNA's NF across each band
 records:
 	$(PYTHON) model/records.py iip3 $(MODEL)/tt $(RECORDS)/iip3_tt.csv
 	$(PYTHON) model/records.py iip3 $(MODEL)/ss_hot $(RECORDS)/iip3_ss_hot.csv
 	$(PYTHON) model/records.py twotone $(MODEL)/tt $(RECORDS)/twotone_tt.csv
+	$(PYTHON) model/records.py twotone-tr $(MODEL)/tt $(RECORDS)/twotone_tr_tt.csv
 	$(PYTHON) model/records.py power $(MODEL)/tt $(RECORDS)/power_tt.csv
 	for c in tt ss_hot ss_cold ff_cold ss_hot_low; do \
-	  cp $(MODEL)/$$c/model_nf.csv $(RECORDS)/nf_$$c.csv && \
-	  cp $(MODEL)/$$c/model_bands.csv $(RECORDS)/bands_$$c.csv || exit 1; done
+	  sed '1s|in [^,]*/spec/model|in $(MODEL)|' $(MODEL)/$$c/model_nf.csv > $(RECORDS)/nf_$$c.csv && \
+	  sed '1s|in [^,]*/spec/model|in $(MODEL)|' $(MODEL)/$$c/model_bands.csv \
+	    > $(RECORDS)/bands_$$c.csv || exit 1; done
 
 # the datasheet's PNGs (doc/plots.py needs matplotlib) and the layouts' ($PYTHON_EXE has klayout)
 plots: layout

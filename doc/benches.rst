@@ -110,6 +110,57 @@ startup (transient from zero)
    The schedule (en, kick and end of each slot, and the three checkpoints) is written to
    ``startup_params.txt``, which the measurement reads, and the waveforms to ``startup.dat``.
 
+model (command: ``python3 model/bench.py``)
+   The model of errors and noise.  At each corner it writes its decks into the run folder (the
+   corner's header and netlist from signoff, the levels above the leaves, then
+   ``model/decks/NAME.sp``), runs them in ngspice one after another, and fills the equations of
+   ``model/hunrx_model.py``.  Any ngspice error, missing or garbled data file exits 1 with no
+   figure.  Every parameter comes from port measurements, never from a device's own gm (the LNA
+   and tank are extracted, their devices renumbered).  Per side of the differential circuit:
+
+   - ``ports.sp`` (AC, 1.6-3.0 GHz in 5 MHz steps, each code, lo0 high as in tune): with the
+     tank nodes AC-grounded (1 mohm and 1 uF a side) and the RF pins driven, 2 gm1 = the current
+     into the grounded tank over the pin voltage, and y_p = Y_in - 2 gm1, the input node's own
+     admittance; with the RF pins AC-grounded and 1 A driven between the tank nodes, ZL = half
+     the differential tank impedance and gmMP = the current the chip drives into the grounded
+     pins over the differential tank voltage; the source-to-tank transfer as in operation (the
+     transistors' figure the model is compared with); the LNA's .noise at the tank (source
+     referred to 290 K as in lnanoise); the I output's .noise with the LO frozen (lo0 high).
+   - ``lnatone.sp`` (transient, each band at its centre with its code, lo0 high): one tone at
+     -40, -30 and -24 dBm available, 30 RF cycles each with raised-cosine steps; the tank's
+     fundamental over the last 8 cycles of each (least squares on the samples, DC and harmonics
+     1-5).
+   - ``mixtone.sp`` (transient, LO running at 2.30 GHz, code 5): the tank nodes driven through
+     1 ohm a side at 0, 0.05, 0.15 and 0.25 V differential, 92 LO cycles each; the I and Q
+     levels averaged over the last 10 cycles of each, less those of the first (offset and LO
+     self-mixing), over the tank's phasor; mixer_settle_pct, the largest change of the level
+     between the last two five-cycle averages.
+
+   The equations (reference: Wang Xiao et al., Journal of Semiconductors 32(5), 2011,
+   section 3.1): Zin = 1/(2 gm1 (1 - g)) (1) beside y_p; Av = 2 gm1 ZL (2); F = 1 + gamma
+   (1 - g)/2 + gmMP Rs gamma + Rs (2 - g)^2 / ZL (3), with gamma = 1, Rs = 50 ohm and, off the
+   tank peak, Re g, Re gmMP and ``|2 - g|^2 Re(1/ZL)``.  The LNA's gain from the available input
+   H = 2 Av v_pin / EMF puts Zin behind the board (50 ohm, 20 pF, 150 fF a side, scikit-rf).
+   Nonlinearity: each block's gains G(A) at its three amplitudes fitted to a1 + (3/4) a3 A^2;
+   intercept amplitude ``sqrt(4/3 |a1/a3|)``; the mixer's, in tank volts, referred to the input by
+   ``|H|`` of each band; the cascade's 1/A^2 = sum 1/A_k^2.  Noise: DSB factor F_LNA + S / (2 G^2
+   k T0 R), S the frozen-LO output density averaged over 1-10 MHz, G the model's conversion
+   gain, R = 100 ohm (an estimate: ngspice has no periodic noise analysis).
+
+   - iip3_dbm: the cascade's IIP3, available power a tone, worst of the seven band centres
+     (iip3_worst_band names it)
+   - gain_db: ``|H| x |a1|`` of the mixer at 2.30 GHz, code 5; lna_gain_db, mixer_conv_db its parts
+   - nf_dsb_db: DSB noise figure at 2.30 GHz with F_LNA from equation 3;
+     nf_dsb_lna_noise_db the same with the LNA's .noise figure
+   - lna_nf_eq3_db, lna_nf_noise_db at 2.30 GHz; lna_nf_eq3_code7_db, lna_nf_noise_code7_db at
+     the code-7 peak (code7_peak_ghz), the frequency lnanoise takes
+   - g_band0, mixer_iip3_tank_v, mixer_nf_share (the mixer's term of F)
+
+   The run folder keeps ``model_bands.csv`` (per band: the parameters, the model's LNA gain
+   against the transistors' AC and single-tone figures, S11 both ways, the intercepts) and
+   ``model_nf.csv`` (the LNA's NF at five points across each band, equation 3 and .noise).
+   ``model/records.py`` makes the longer records from such a folder (``make records``).
+
 Loop gain by double injection
 -----------------------------
 

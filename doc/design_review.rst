@@ -80,8 +80,10 @@ unless a figure says otherwise.
      - serious
      - The model cannot read device gm from an extracted netlist.
      - Every model parameter from port measurements.
-     - the model's rows, once the LNA is drawn
-     - not built: the model is pending
+     - the model bench (``model/bench.py``): 2 gm1, y_p, ZL and gmMP from port runs, the LNA
+       extracted
+     - met: model_iip3 -12.92 dBm at worst (tt), the model's gain 0.14 dB from gain_tt (runs
+       10, 11); its LNA gain equals the transistors' AC (failures F22)
    * - DR9
      - serious
      - TIA phase margin near 52 degrees with the switches open.
@@ -213,4 +215,4 @@ unless a figure says otherwise.
      - conv's Q level still moved about 1 % over the last ten LO cycles of each half.
      - Each half at least 70 ns (132-184 LO cycles); conv prints level_change_pct (F15).
      - conv at every corner
-     - met: |I + jQ| moves at most 0.20 % in the last ten cycles over the 75 runs of run 8
+     - met: ``|I + jQ|`` moves at most 0.20 % in the last ten cycles over the 75 runs of run 8

@@ -106,7 +106,7 @@ F12. The TIA's common-mode loop gain starts at -180 degrees
    margin is 180 + the phase at the crossover, with the phase taken from -180 degrees at low
    frequency (``benches/measure.py``; a test covers such a loop, and a positive-feedback loop
    with ordinary poles reads a negative margin); 79.9 deg worst (ff_cold, run 6).  The loop
-   relies on its DC gain staying above 1: |T| at 1 kHz is 22-61 over the corners.
+   relies on its DC gain staying above 1: ``|T|`` at 1 kHz is 22-61 over the corners.
 
 F13. Code 7 far above the top band (change C2)
    Code 7 peaked at 3.06-3.21 GHz over the corners (run 6), so the highest code served no band,
@@ -151,7 +151,7 @@ F14. Noise margin at the crossed corner (lna_nf, CR1)
    resistor-independent vxref needs a voltage reference, which the design does not have.
 
 F15. Baseband levels not settled at the end of each half
-   conv took its levels from the last ten of 100 LO cycles a half; at tt |I + jQ| still moved
+   conv took its levels from the last ten of 100 LO cycles a half; at tt ``|I + jQ|`` still moved
    0.3-0.6 % between the last two five-cycle averages (the TIA's step response overshoots by
    about 2 % and decays over some 40 cycles), which read the gain 0.1 dB high.  First fix: 130
    cycles a half (0.07 % at tt).  With the core extracted, run 7 still showed up to 0.44 % at
@@ -217,3 +217,33 @@ F21. A MIM over 30 um a side has no drawing
    The CCC of 40 um a side could not be drawn: the kit's Magic generator for cap_mim_m3_1 stops
    at 30 um.  Fix: the CCC as four 25 um units (MF = 4 in the schematic, so LVS compares them one
    to one).
+
+F22. The model's first cut 1.5 dB above the transistors' conversion gain
+   Its gain at tt, code 5, 2.30 GHz read 34.57 dB against gain_tt 33.09 dB (goal: within 1 dB);
+   its LNA gain from the available input was 25.2 dB where the transistors' AC gave 23.6 dB.
+   Cause, in the parameters, not the equations: 2 gm1 was taken as the real part of Y_in with
+   the tank AC-grounded (51.5 mS at band 36), which also holds the conductance of the ID1 sink,
+   of MP's drain and of the CMFB's sense resistors; none of these sends current to the tank, so
+   equation 2 over-read Av and equation 1 under-read the input's resistance.  Fix: 2 gm1 is the
+   current into the grounded tank over the pin voltage (44.9 mS), and the rest of Y_in (5.4 mS
+   and 1.0 pF a side) is the input node's own admittance y_p, beside equation 1.  With the
+   parameters so, the model's LNA gain equals the transistors' AC to 0.001 dB at every band:
+   the LNA at small signal is a two-port, and equations 1 and 2 are its exact reduction.
+
+F23. The model's LNA gain 0.07 dB off at codes 4-7
+   After F22 the model still differed from the transistors' AC by 0.07-0.08 dB at codes 4, 6 and
+   7 but not at 3.  Cause: Y_in with the tank grounded was measured once, at code 0, but b2 also
+   switches a leg of MP's bias (codes 4-7), which moves M1's operating point.  Fix: Y_in at each
+   code.
+
+F24. The model's records ran without the kit's ngspice init
+   The power-by-block record, run by ``model/records.py`` on a model run's netlist, gave
+   16.04 mW at tt with the LO at 2.30 GHz where conv gives 16.51 mW on the same netlist, and the
+   difference held over the whole run.  Cause: signoff gives its runs, the model bench's too,
+   the kit's ngspice init (``set ngbehavior=hsa``, the BSIM compatibility mode for ``nf``
+   against ``W``; the bench's logs say "Compatibility modes selected: hs a"), but the records
+   run the model's decks outside signoff, where ngspice found no ``.spiceinit`` and simulated
+   the same netlist in its default mode.  Fix: ``run_deck`` writes the kit's
+   ``libs.tech/ngspice/spinit`` (and one thread) into the run folder as ``.spiceinit`` before
+   each deck and fails if the kit has none.  The bench's figures did not move (run 12 repeats
+   run 11's to the last digit); the records were made again from run 12 (run 13).

@@ -1,11 +1,11 @@
 Runs
 ====
 
-The runs that the documents' figures come from.  Runs 2-6 ran ``signoff run
+The runs that the documents' figures come from.  Runs 2-6 ran signoff run
 signoff/hunrx.toml`` on the schematic: every leaf simulated from its xschem netlist (``make
-netlist``) with the wiring estimates of ``spice/wire_loads.spice``.  From run 7 the LNA and the
+netlist) with the wiring estimates of spice/wire_loads.spice.  From run 7 the LNA and the
 tank are drawn and simulated extracted from their layouts (capacitance only), the other leaves
-stay schematics.  The model is not built.  Each run's reports are in ``build/signoff/NAME/``
+stay schematics; from run 10 the model runs too.  Each run's reports are in ``build/signoff/NAME/``
 (``report.json``, each bench's deck, log and post log), which is not committed.
 
 run 2 -- commit f2a7a22, ``signoff run signoff/hunrx.toml``, 8 cores, 4 min 36 s wall
@@ -52,8 +52,8 @@ run 7 -- commit cccb2d5 (circuit of 4d88069), ``make netlist layout``, then ``si
    (``layout/png.py`` on its GDS).  signoff's tables label every row of this run "schematic" because
    mixer, tia and bias have no layout; its note names them as the leaves simulated from SPICE.
 
-run 8 -- commit b0a778c (the circuit of run 7), ``signoff sim signoff/hunrx.toml conv -j 6
-   --out build/signoff/run8conv`` (every corner, band edge and mismatch sample of the conv rows,
+run 8 -- commit b0a778c (the circuit of run 7), signoff sim signoff/hunrx.toml conv -j 6
+   --out build/signoff/run8conv (every corner, band edge and mismatch sample of the conv rows,
    75 runs, 33 min wall beside the crossed-corner sweep on the other two cores), and ``signoff
    sim signoff/hunrx.toml tune -j 2`` (the five corners)
    conv with every half at least 70 ns (failures F15).  gain_tt 33.09 dB (tt, code 5);
@@ -64,6 +64,71 @@ run 8 -- commit b0a778c (the circuit of run 7), ``signoff sim signoff/hunrx.toml
    figures of run 7 to the last digit printed.  The conv figures of README.md and datasheet.rst,
    and ``doc/conv_bands.png`` and ``doc/tank_response.png`` (``python3 doc/plots.py
    build/signoff/run8tune build/signoff/run8conv``).
+
+run 9 -- commit d09663d (the circuit of runs 7 and 8), make p1db: signoff sim
+   signoff/hunrx.toml conv --corner tt --samples 0 --at band=0 --at edge=0 --at va=... at
+   eleven available powers from -40 to -10 dBm, -j 3, 10 min 8 s wall (1621 CPU-s)
+   Input 1 dB compression at tt, band 0 (2.30 GHz, code 5), extracted core: small-signal gain
+   33.09 dB (the -40 dBm run repeats gain_tt of run 8), 32.51 dB at -25 dBm, 29.98 at -20,
+   25.09 at -15; the 1 dB point at -24.2 dBm (linear between -25 and -22 dBm; +-0.2 dB on this
+   grid).  The baseband level peaks at 1.48 V differential at -17 dBm.  Above -17 dBm the
+   levels had not settled (0.60 % at -15, 7.8 % at -12 dBm), so those gains are less sure; the
+   points that set the 1 dB figure moved less than 0.1 %.  signoff exits 1 here by design: the
+   top powers miss the gain rows' floor.  ``doc/records/p1db.csv`` (``doc/p1db.py``) and
+   ``doc/p1db.png``.
+
+run 10 -- the tree of commit 7a6b9a5 before it was committed (the same model and circuit),
+   ``signoff sim signoff/hunrx.toml model --corner ss_hot,ss_cold,ff_cold,ss_hot_low,tt -j 5``,
+   5 min 36 s wall (24 CPU-min); and the planted fault tests/faults/tia_rf_width.patch applied to
+   a copy, ``make netlist``, ``signoff sim ... model --corner tt`` (4 min 12 s)
+   The first model runs with the parameters of failures F22 and F23, extracted core.
+   model_iip3 met at every corner: -12.92 dBm at tt (band 36), -11.49 (ss_hot, band 40),
+   -11.67 (ss_cold, 40), -11.53 (ff_cold, 36), -7.70 (ss_hot_low, 38).  gain_db 33.23 dB at tt
+   against gain_tt 33.09 dB (run 8): 0.14 dB apart (goal 1 dB).  nf_dsb_db 3.82 dB at tt, 2.77
+   to 7.70 dB over the corners (the stretch row's 6 dB missed at ss_hot, where the mixer's
+   frozen-LO noise over a 28.7 dB gain adds 4.2 to the noise factor).  The fault read -22.15 dBm
+   at tt (the mixer's gain up 5.5 dB): caught.
+
+run 11 -- the circuit, benches and model of commit 7a6b9a5 (the sources in the house style),
+   with model/bench.py writing a first comment line into its csv files (as committed next);
+   ``make signoff``: ``signoff run`` on signoff/lna.toml, signoff/tank.toml and
+   signoff/hunrx.toml, 8 cores, 57 min 56 s wall for the three (344 CPU-min); signoff/hunrx.toml:
+   its rows 46 min (2755 s), the two planted circuit faults 11 min (675 s).  The folders were
+   then copied to ``build/signoff/run11``, ``run11_lna`` and ``run11_tank``.
+   The first whole run with the model.  lna and tank: SIGNOFF PASS (DRC, LVS, lna_cm_pm_block
+   71.1 deg, tank_high_block 2.842 GHz, the layout fault caught by LVS).  hunrx: SIGNOFF OPEN:
+   22 of 23 rows met at every corner, lna_nf_crossed unmet at 4.5865 dB (on the pending list);
+   goal model_gain_error_db 0.137 dB (model_gain 33.23 dB against gain_tt 33.093 dB); both
+   circuit faults caught (mp_mirror_ratio by fb_low, tia_rf_width by model_iip3).  model_iip3
+   -12.92 dBm at worst (tt, band 36), stretch model_nf 7.70 dB at ss_hot (missed).  Every
+   transistor figure equals run 7's and run 8's as printed (conv's 75 gains to the last digit
+   of the post logs; tune, fbloop, lnanoise, tiastab and lnacm also at tt before and after the
+   house-style pass, ``signoff sim``): the style pass changed no figure.  The figures of
+   README.md and datasheet.rst.
+
+run 12 -- run 11's tree with ``model/bench.py`` writing the kit's ngspice init into its run
+   folder (failures F24), ``signoff sim signoff/hunrx.toml model --corner
+   ss_hot,ss_cold,ff_cold,ss_hot_low,tt -j 5 --out build/signoff/run12``, 5 min 13 s wall (23
+   CPU-min); and the planted fault tia_rf_width applied to a copy, ``make netlist``, ``signoff
+   sim ... model --corner tt`` (4 min 38 s)
+   Every figure of the model bench equals run 11's as printed (signoff had given the bench its
+   init already).  The fault read -22.15 dBm at tt: caught.
+
+run 13 -- ``make records RUN=build/signoff/run12`` by its steps, three at a time, on run 12's
+   model folders (tt and ss_hot; ``model/records.py``), about 10 min wall (its step of two
+   tones on transistors is run 14)
+   Cascade IIP3 at both edges and the centre of each band (``doc/records/iip3_tt.csv``,
+   ``iip3_ss_hot.csv``); two tones through the model (``twotone_tt.csv``); power by block
+   (``power_tt.csv``); the LNA's NF across
+   each band (``nf_CORNER.csv``) and the model's per-band parameters (``bands_CORNER.csv``),
+   copied from run 12's model folders.  The PNGs ``nf_bands.png``, ``two_tone.png`` and
+   ``iip3_bands.png``, and from run 11's tune and conv data ``tank_response.png`` and
+   ``conv_bands.png`` (``python3 doc/plots.py build/signoff/run11``).  Worst cascade IIP3 over
+   the band edges and centres -13.34 dBm at tt (band 40 upper edge, 2.40 GHz) and -12.11 dBm at
+   ss_hot (the same edge); the LNA alone -4.6 to +1.0 dBm.  Power by block at tt, LO at
+   2.30 GHz, no RF: LNA, tank and coil 8.32 mW, mixer and LO buffers 4.16, TIAs 3.48, bias
+   0.58, total 16.54 mW (conv at 2.30 GHz in run 11: 16.51 mW).  A first power record, run
+   without the kit's ngspice init, read 16.04 mW (failures F24).
 
 Crossed corners -- commit cccb2d5, the benches tune, fbloop, lnanoise, lnacm, tiastab, conv
    (band 0) and startup once each, outside CI, with ``signoff sim build/crossx.toml BENCH
@@ -107,8 +172,8 @@ Crossed corners -- commit cccb2d5, the benches tune, fbloop, lnanoise, lnacm, ti
    85 C, low; the TIA's common mode at ff, 1.62 V, 85 C, low) is in design_review.rst R3.2 and
    R3.3; of those, lna_nf at ss, 1.62 V, 85 C, low stays unmet (4.59 dB, row lna_nf_crossed).
 
-Noise sensitivity to RF-pin capacitance -- commit cccb2d5, ``signoff sim build/sens2.toml
-   lnanoise --corner ss_hot`` (the tank extracted, the LNA a schematic), then copies of that
+Noise sensitivity to RF-pin capacitance -- commit cccb2d5, signoff sim build/sens2.toml
+   lnanoise --corner ss_hot (the tank extracted, the LNA a schematic), then copies of that
    run's deck with 50 fF and with 100 fF from each RF pin to ground: 4.127, 4.179 and 4.233 dB.
    The same at ss_hot_low without added capacitance: 4.394 dB.  The LNA's input wiring was drawn
    against this (about 37 fF a pin extracted).

@@ -84,7 +84,8 @@ def s11_db(freq, gm1x2, y_p, gm_mp, zl, rs=RS_OHM, ck=CK_F, cpad=CPAD_F):
 def s11_of_chip(freq, zchip, rs=RS_OHM, ck=CK_F, cpad=CPAD_F):
     freq = np.atleast_1d(np.asarray(freq, dtype=float))
     media = skrf.media.DefinedGammaZ0(frequency=skrf.Frequency.from_f(freq, unit="hz"), z0=rs)
-    port = media.capacitor(ck) ** media.shunt_capacitor(cpad) ** media.load((zchip - rs) / (zchip + rs))
+    load = media.load((zchip - rs) / (zchip + rs))
+    port = media.capacitor(ck) ** media.shunt_capacitor(cpad) ** load
     return 20 * np.log10(np.abs(port.s[:, 0, 0]))
 
 

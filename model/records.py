@@ -30,6 +30,7 @@ def load(run: Path):
 
 
 def env_of(run: Path) -> dict[str, str]:
+    run = run.resolve()
     env = {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(run / "header.spice"),
            "SIGNOFF_NETLIST": str(run / "cells.spice")}
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -107,6 +108,64 @@ def power(run: Path, out: Path) -> None:
     write(out, rows, f"supply power by block, LO at 2.30 GHz, no RF, transistors, from {run}")
 
 
+# ---- two tones on transistors, band 0, against the model (benches/twotone.sp) -------------------
+TT_DF_HZ = (7.5e6, 10e6)         # tone offsets: baseband 7.5 and 10 MHz, IM3 at 5 and 12.5 MHz,
+                                 # clear of the second-order products (2.5, 15, 17.5, 20 MHz)
+TT_BIN_HZ = 2.5e6                # their common period sets the window
+TT_DBM = (-40.0, -35.0, -30.0)   # available power a tone
+TT_SETTLE_S = 200e-9             # settling first: conv's levels move < 0.2 % after 70 ns
+
+
+def dft_amp(t: np.ndarray, y: np.ndarray, t0: float, t1: float, f: float) -> float:
+    """Amplitude of the component at f over [t0, t1] (whole periods), on a fine uniform grid."""
+    if t0 < t[0] or t1 > t[-1] * (1 + 1e-9):
+        raise bench.BenchError(f"window {t0:.4g}..{t1:.4g} s outside the record")
+    n = int(round((t1 - t0) * 2e9))
+    tu = t0 + np.arange(n) * (t1 - t0) / n
+    yu = np.interp(tu, t, y)
+    return float(abs(2.0 * np.mean(yu * np.exp(-2j * np.pi * f * tu))))
+
+
+def tone_intercept(t, y, t0, t1, offsets, pin_dbm):
+    """Mean fundamental, the larger third-order product and the input intercept a tone:
+    IIP3 = Pin + (P_fund - P_im3) / 2."""
+    f1, f2 = offsets
+    fund = 0.5 * (dft_amp(t, y, t0, t1, f1) + dft_amp(t, y, t0, t1, f2))
+    im3 = max(dft_amp(t, y, t0, t1, 2 * f1 - f2), dft_amp(t, y, t0, t1, 2 * f2 - f1))
+    if fund <= 0 or im3 <= 0:
+        raise bench.BenchError("two tones: no fundamental or no third-order product")
+    return fund, im3, pin_dbm + 10 * math.log10(fund / im3)
+
+
+def two_tone_transistors(run: Path, out: Path) -> None:
+    codes, ports, va, lna, (a1m, a3m) = load(run)
+    env = env_of(run)
+    f0 = bench.F_BAND0_HZ
+    h = abs(complex(hm.lna_gain_avail(f0, **ports.params(f0, codes[0]))[0]))
+    bench.run_deck("lnatone_0", f".param frf={f0:.6g} {bench.code_bits(codes[0])} "
+                                f"a1={va[0]:.6g} a2={va[1]:.6g} a3={va[2]:.6g} "
+                                f"nseg={bench.LNA_SEG_CYCLES}", env)
+    lna_a = hm.iip3_amplitude(*hm.cubic_fit(va, bench.lna_tone_gains(run, "lnatone_0", va)))
+    a_model = hm.cascade_iip3([lna_a, hm.iip3_amplitude(a1m, a3m) / h])
+    rows = []
+    for p in TT_DBM:
+        name = f"twotone_{int(-p)}"
+        a = hm.va_from_dbm(p)
+        bench.run_deck(name, f".param flo={f0:.6g} {bench.code_bits(codes[0])} va={a:.6g} "
+                             f"df1={TT_DF_HZ[0]:.6g} df2={TT_DF_HZ[1]:.6g} tset={TT_SETTLE_S:.6g} "
+                             f"twin={1 / TT_BIN_HZ:.6g}", env, decks=bench.ROOT / "benches")
+        prm = bench.read_params(run / f"{name}_params.txt", ("tset", "twin"))
+        t, (vbi,) = bench.read_wrdata(run / f"{name}.dat", "r")
+        t0, t1 = prm["tset"], prm["tset"] + prm["twin"]
+        fund, im3, iip3 = tone_intercept(t, vbi, t0, t1, TT_DF_HZ, p)
+        rows.append({"pin_dbm": f"{p:.1f}", "fund_v": f"{fund:.5g}", "im3_v": f"{im3:.5g}",
+                     "iip3_dbm": f"{iip3:.2f}"})
+    tones = f"+{TT_DF_HZ[0] / 1e6:g} and +{TT_DF_HZ[1] / 1e6:g} MHz"
+    write(out, rows, f"two tones on transistors, band 0 (2.30 GHz, code 5), tones at {tones}; "
+                     f"the model's cascade IIP3 there "
+                     f"{hm.dbm_from_va(a_model):.2f} dBm; from {run}")
+
+
 def write(out: Path, rows: list[dict], what: str) -> None:
     out.parent.mkdir(parents=True, exist_ok=True)
     with open(out, "w", newline="") as fh:
@@ -118,9 +177,10 @@ def write(out: Path, rows: list[dict], what: str) -> None:
 
 
 def main(argv: list[str]) -> int:
-    kinds = {"iip3": iip3_sweep, "twotone": two_tone, "power": power}
+    kinds = {"iip3": iip3_sweep, "twotone": two_tone, "power": power,
+             "twotone-tr": two_tone_transistors}
     if len(argv) != 4 or argv[1] not in kinds:
-        print("usage: records.py iip3|twotone|power MODEL_RUN_FOLDER OUT.csv", file=sys.stderr)
+        print(f"usage: records.py {'|'.join(kinds)} MODEL_RUN_FOLDER OUT.csv", file=sys.stderr)
         return 2
     try:
         kinds[argv[1]](Path(argv[2]), Path(argv[3]))

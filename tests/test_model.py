@@ -16,7 +16,7 @@ import hunrx_model as hm  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-# ---- equations 1-3, worked by hand --------------------------------------------------------------
+# ---- equations 1-3, worked by hand -----------------------------------------------------------
 # 2 gm1 = 40 mS, gmMP = 1 mS, ZL = 400 ohm: g = 0.4
 def test_eq1_input_impedance():
     assert hm.zin_eq1(0.040, 1e-3, 400.0) == pytest.approx(1 / (0.040 * 0.6), rel=1e-12)  # 41.67
@@ -48,7 +48,7 @@ def test_zin_chip_is_eq1_beside_the_input_admittance():
     assert z == pytest.approx(1 / (0.024 + 1e-3 + 1e-3j), rel=1e-12)
 
 
-# ---- board and gain -------------------------------------------------------------------------------
+# ---- board and gain --------------------------------------------------------------------------
 def test_pin_transfer_by_hand():
     # 50 ohm chip behind 50 ohm, 20 pF and a 150 fF pad, at 2.3 GHz
     w = 2 * math.pi * 2.3e9
@@ -74,7 +74,7 @@ def test_s11_of_a_matched_chip_is_low_and_of_an_open_is_high():
     assert hm.s11_of_chip(1.0e9, 1e9, ck=1.0, cpad=1e-21)[0] > -0.01
 
 
-# ---- nonlinearity ---------------------------------------------------------------------------------
+# ---- nonlinearity ----------------------------------------------------------------------------
 def test_cubic_fit_exact():
     a1, a3 = 10.0, -2.0
     amps = [0.1, 0.3, 0.5]
@@ -127,7 +127,7 @@ def test_cascade_iip3():
         hm.cascade_iip3([0.5, -1.0])
 
 
-# ---- noise ----------------------------------------------------------------------------------------
+# ---- noise -----------------------------------------------------------------------------------
 def test_friis_pad_then_amplifier_and_back():
     # a 3 dB pad (F 2, G 0.5) before an amplifier of F 2, G 10: 2 + 1/0.5 = 4
     assert hm.friis([2.0, 2.0], [0.5]) == pytest.approx(4.0)
@@ -147,7 +147,7 @@ def test_mixer_factor_dsb():
         hm.nf_db(0.9)
 
 
-# ---- worst band ---------------------------------------------------------------------------------
+# ---- worst band ------------------------------------------------------------------------------
 def test_worst_band_both_orders():
     assert hm.worst_band({33: -12.0, 38: -14.0}) == (38, -14.0)
     assert hm.worst_band({38: -14.0, 33: -12.0}) == (38, -14.0)
@@ -157,7 +157,7 @@ def test_worst_band_both_orders():
         hm.worst_band({})
 
 
-# ---- the bench's inputs ---------------------------------------------------------------------------
+# ---- the bench's inputs ----------------------------------------------------------------------
 def test_band_codes_from_the_band_table():
     codes = bench.band_codes((ROOT / "spice/bands.spice").read_text())
     assert set(codes) == {0, 33, 34, 36, 37, 38, 39, 40}
@@ -205,7 +205,8 @@ def test_lna_tone_known_answer_and_missing_params(tmp_path):
     va = [0.004, 0.014, 0.025]
     idx = np.arange(t.size)                  # segments by sample, free of rounding
     env = np.select([idx <= nseg * 64, idx <= 2 * nseg * 64], va[:2], va[2])
-    np.savetxt(tmp_path / "lnatone_36.dat", np.column_stack([t, 15.0 * env * np.cos(2 * np.pi * t / trf)]))
+    wave = 15.0 * env * np.cos(2 * np.pi * t / trf)
+    np.savetxt(tmp_path / "lnatone_36.dat", np.column_stack([t, wave]))
     with pytest.raises(bench.BenchError):
         bench.lna_tone_gains(tmp_path, "lnatone_36", va)
     (tmp_path / "lnatone_36_params.txt").write_text(f"trf = {trf}\ntseg = {tseg}\n")

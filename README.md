@@ -1,17 +1,20 @@
 # HUNRX
 
-HUNRX is a tunable 1.88–2.62 GHz zero-IF receiver front end on SKY130 (1.8 V devices only) for a
-multi-band TDD LTE radio (bands 33, 34 and 36–40). It takes differential RF from a 100 ohm source
-and gives I and Q baseband. A combined-feedback common-gate LNA — negative feedback from
-cross-coupled capacitors (CCC), positive feedback from a cross-coupled PMOS transconductor (MP)
-into the opposite input — drives one parallel LC tank that a 3-bit switched-MIM array tunes; the
-input match follows the tank. A 25 % four-phase passive mixer with on-chip LO buffers commutates
-the tank current into two first-order TIAs, and a mirror tree biases it all from a 50 uA
-reference. It is built at transistor level from five xschem leaves (`lna`, `tank`, `mixer`,
-`tia`, `bias`); the LNA and the tank are drawn in Magic and simulated extracted from their
-layouts. The coil is a lumped model (5.5 nH a side, Q 10) outside the drawn core. The technique
-is that of Wang Xiao et al., "Analysis and design of a 1.8–2.7 GHz tunable 8-band TDD LTE
-receiver front-end", Journal of Semiconductors 32(5), 2011, section 3.1 (equations 1–3).
+HUNRX is a tunable 1.88–2.62 GHz zero-IF receiver front end on SKY130 (1.8 V devices only) for
+a multi-band TDD LTE radio (bands 33, 34 and 36–40). It takes differential RF from a 100 ohm
+source and gives I and Q baseband with at least 24 dB of conversion gain at every band edge and
+corner. A combined-feedback common-gate LNA — negative feedback from cross-coupled capacitors,
+positive feedback from a cross-coupled PMOS transconductor (MP) into the opposite input — drives
+one parallel LC tank that a 3-bit switched-MIM array tunes; the input match follows the tank. A
+25 % four-phase passive mixer with on-chip LO buffers commutates the tank current into two
+first-order TIAs, and a mirror tree biases it all from a 50 uA reference. Five xschem leaves
+(`lna`, `tank`, `mixer`, `tia`, `bias`) are built at transistor level; the LNA and the tank are
+drawn in Magic and simulated extracted from their layouts. The coil is a lumped model (5.5 nH a
+side, Q 10) outside the drawn core. A Python model of errors and noise fills the technique's
+equations from port and single-tone runs of the same netlist at each corner and gives the
+cascade's IIP3 and noise figure. The technique is that of Wang Xiao et al., "Analysis and design
+of a 1.8–2.7 GHz tunable 8-band TDD LTE receiver front-end", Journal of Semiconductors 32(5),
+2011, section 3.1 (equations 1–3).
 
 ```
  rfp ─┬─[lna]──outp──┬── coil 5.5 nH/side, Q 10, centre tap to vdd ──┬──[mixer]── i+ i- ──[tia I]── bbip bbin
@@ -20,126 +23,100 @@ receiver front-end", Journal of Semiconductors 32(5), 2011, section 3.1 (equatio
        [bias] mirror tree ◄── ibias 50 uA, en, b2 ──► lna, mixer LO buffers, tia I, tia Q
 ```
 
-## Specification
-
-Supply 1.62–1.98 V, −40 to 85 C. The check judges each row at four corners — tt (1.8 V, 27 C);
-ss_hot (ss, 1.62 V, 85 C, poly resistors and MIMs high); ss_cold (ss, 1.62 V, −40 C, high);
-ff_cold (ff, 1.98 V, −40 C, low) — unless the row names fewer, with the LNA and the tank
-extracted from their layouts. The project adds a fifth corner, ss_hot_low (ss, 1.62 V, 85 C,
-poly and MIMs low), at which every row is judged too.
-
-| row | what | limit |
-|---|---|---|
-| tank_low | tank peak at the lowest code, untrimmed | ≤ 1.88 GHz |
-| tank_high | tank peak at the highest code, untrimmed | ≥ 2.62 GHz |
-| s11 | S11 at the tank peak, worst of the eight codes | ≤ −7 dB (−10 dB stretch) |
-| fb_low, fb_high | g = gmMP·ZL in operation at tt, least and greatest over codes | 1/3 … 1/2 |
-| fb_stable | g, greatest over codes, in operation and with the LO stopped | < 0.7 (also 10 mismatch samples) |
-| lna_nf | LNA noise figure at the code-7 peak, ss_hot, source at 290 K, from .noise | ≤ 4.5 dB |
-| gain_tt | conversion gain RF to baseband at tt, code nearest 2.3 GHz, on transistors | ≥ 24 dB |
-| gain_bands | conversion gain at both edges of the seven bands, each with its fixed code | ≥ 24 dB |
-| gain_mismatch | conversion gain at tt under mismatch, 4 samples | ≥ 24 dB |
-| power | supply power at 1.8 V, 27 C, tt, LO buffers included | ≤ 24 mW |
-| tia_pm, tia_cm_pm | phase margin of the TIA's OTA, differential and common-mode loops | ≥ 55° |
-| lna_cm_pm | phase margin of the LNA's common-mode loop | ≥ 55° |
-| startup_ring | tank ringing after a kick from start-up, every code, LO stopped, RF open | ≤ 1 mV |
-| startup_bias | worst distance of a held common mode from its target after start-up | ≤ 50 mV |
-| model_iip3 | cascade in-band IIP3, worst band, from the model | ≥ −16 dBm |
-| model_nf, model_gain | cascade DSB NF estimate; model's conversion gain (stretch) | ≤ 6 dB; reported |
-| goal model_gain_error_db | \|model_gain − gain_tt\| | ≤ 1 dB |
-| lna_area, tank_area | drawn areas | reported |
-| lna_cm_pm_block (signoff/lna.toml) | lnacm with only the LNA extracted | ≥ 55° |
-| tank_high_block (signoff/tank.toml) | tune's code 7 with only the tank extracted | ≥ 2.62 GHz |
-
-The project's own rows: startup_lo_last and startup_latch (held common modes after the LO
-starts last, and after the TIA outputs were forced to vdd, ≤ 50 mV); lna_nf_crossed (lna_nf at
-ss_hot_low, ≤ 4.5 dB); startup_bias_ff_hot and startup_ring_ff_hot (start-up at ff, 1.62 V,
-85 C, poly and MIMs low).
-
 ## Results
 
-The figures come from **run 7** (`signoff run` on signoff/lna.toml, signoff/tank.toml and
-signoff/hunrx.toml at commit cccb2d5) and, for conversion gain and power, from **run 8** (conv
-alone at every corner, band edge and mismatch sample, commit b0a778c, the same circuit with
-conv's halves of at least 70 ns); `doc/runs.rst` has both. In both runs the LNA and the tank are
-**extracted** from their layouts (capacitance only) and the mixer, TIAs and bias are schematics
-with estimated wiring ("extracted core" below); signoff's own table labels these runs
-"schematic" because three leaves have no layout. The model of errors and noise is not built yet.
-Last lines of run 7: lna and tank `SIGNOFF PASS`; hunrx `SIGNOFF OPEN` — not signed off.
+Every row is judged at tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, poly and MIM high), ss_cold
+(ss, 1.62 V, −40 C, high), ff_cold (ff, 1.98 V, −40 C, low) and the project's ss_hot_low (ss,
+1.62 V, 85 C, low), unless it names fewer. The figures come from **run 11** (`signoff run`
+on signoff/lna.toml, signoff/tank.toml and signoff/hunrx.toml with the circuit, benches and
+model of commit 7a6b9a5; `doc/runs.rst`). Sources: **extracted core** — the LNA and the tank extracted from their layouts
+(capacitance only), the mixer, TIAs and bias schematics with estimated wiring (signoff's own table
+labels this "schematic" because three leaves have no layout); **model** — the model of errors
+and noise on the same netlist at the same corner; **layout** — DRC, LVS, area. Last lines of run
+11: lna and tank `SIGNOFF PASS`; hunrx `SIGNOFF OPEN` — not signed off (one row, below).
 
-| row | limit | figure | worst at | source (run) | status |
+| row | limit | figure | worst at | source | status |
 |---|---|---|---|---|---|
-| tank_low | ≤ 1.88 GHz | 1.771 GHz | ss_hot_low | extracted core (7) | met |
-| tank_high | ≥ 2.62 GHz | 2.746 GHz | ss_hot | extracted core (7) | met |
-| s11 | ≤ −7 dB | −7.49 dB | ff_cold, code 4 | extracted core (7) | met (stretch −10 dB missed) |
-| fb_low / fb_high | 1/3 … 1/2 at tt | 0.367 / 0.463 | tt, codes 0 / 7 | extracted core (7) | met |
-| fb_stable | < 0.7 | 0.610 | ff_cold, LO stopped | extracted core (7) | met |
-| fb_stable_mismatch | < 0.7 | 0.525 | tt, sample 7 | extracted core (7) | met |
-| lna_nf | ≤ 4.5 dB | 4.32 dB | ss_hot, code 7 at 2.75 GHz | extracted core (7) | met |
-| gain_tt | ≥ 24 dB | 33.1 dB | tt, code 5 | extracted core (8) | met |
-| gain_bands | ≥ 24 dB | 26.5 dB | ss_hot_low, band 39 lower edge | extracted core (8) | met (70 runs) |
-| gain_mismatch | ≥ 24 dB | 33.0 dB | tt, sample 2 | extracted core (8) | met |
-| power | ≤ 24 mW | 17.0 mW | tt, 2.62 GHz LO | extracted core (8) | met |
-| tia_pm / tia_cm_pm | ≥ 55° | 64.4° / 72.7° | ss_hot_low | extracted core (7) | met |
-| lna_cm_pm | ≥ 55° | 71.1° | ff_cold | extracted core (7) | met |
-| startup_ring | ≤ 1 mV | 0.00005 mV | ff_cold | extracted core (7) | met |
-| startup_bias | ≤ 50 mV | 7.4 mV | ss_cold | extracted core (7) | met |
-| startup_lo_last / startup_latch | ≤ 50 mV | 7.3 / 7.3 mV | ss_cold | extracted core (7) | met |
-| startup_bias_ff_hot / startup_ring_ff_hot | ≤ 50 mV / ≤ 1 mV | 2.1 mV / 0.000004 mV | ff, 1.62 V, 85 C, low | extracted core (7) | met |
-| lna_nf_crossed | ≤ 4.5 dB | 4.59 dB | ss_hot_low, code 7 at 2.81 GHz | extracted core (7) | **unmet**, listed (below) |
-| lna_cm_pm_block | ≥ 55° | 71.1° | ff_cold | LNA extracted, rest schematic (7) | met (signoff/lna.toml) |
-| tank_high_block | ≥ 2.62 GHz | 2.842 GHz | ss_hot | tank extracted, rest schematic (7) | met (signoff/tank.toml) |
-| lna_area / tank_area | reported | 33 672 / 7 950 um² | — | layout (7) | reported |
-| model_iip3, model_nf, model_gain, goal | — | — | — | model, not built | **pending** |
+| tank_low | ≤ 1.88 GHz | 1.771 GHz | ss_hot_low, code 0 | extracted core | met |
+| tank_high | ≥ 2.62 GHz | 2.746 GHz | ss_hot, code 7 | extracted core | met |
+| s11 | ≤ −7 dB (−10 stretch) | −7.49 dB | ff_cold, code 4 | extracted core | met (stretch missed) |
+| fb_low / fb_high | 1/3 … 1/2 at tt | 0.367 / 0.463 | tt, codes 0 / 7 | extracted core | met |
+| fb_stable | < 0.7 | 0.610 | ff_cold, LO stopped | extracted core | met |
+| fb_stable_mismatch | < 0.7 | 0.525 | tt, 10 samples | extracted core | met |
+| lna_nf | ≤ 4.5 dB | 4.32 dB | ss_hot, code 7 at 2.75 GHz | extracted core | met |
+| gain_tt | ≥ 24 dB | 33.09 dB | tt, code 5, 2.30 GHz | extracted core | met |
+| gain_bands | ≥ 24 dB | 26.48 dB | ss_hot_low, band 39 lower edge | extracted core | met (70 runs) |
+| gain_mismatch | ≥ 24 dB | 32.97 dB | tt, 4 samples | extracted core | met |
+| power | ≤ 24 mW | 17.02 mW | tt, LO 2.62 GHz | extracted core | met |
+| tia_pm / tia_cm_pm | ≥ 55° | 64.4° / 72.7° | ss_hot_low | extracted core | met |
+| lna_cm_pm | ≥ 55° | 71.1° | ff_cold | extracted core | met |
+| startup_ring | ≤ 1 mV | 0.00005 mV | ff_cold | extracted core | met |
+| startup_bias | ≤ 50 mV | 7.4 mV | ss_cold | extracted core | met |
+| model_iip3 | ≥ −16 dBm | −12.92 dBm | tt, band 36 centre | model | met |
+| model_nf | ≤ 6 dB (stretch) | 7.70 dB | ss_hot | model (estimate) | stretch missed (2.77–4.77 dB elsewhere) |
+| model_gain | reported (tt) | 33.23 dB | tt, code 5, 2.30 GHz | model | reported |
+| goal model_gain_error_db | ≤ 1 dB | 0.14 dB | tt | model | met |
+| lna_area / tank_area | reported | 33 672 / 7 950 um² | — | layout | reported |
+| lna_cm_pm_block (lna.toml) | ≥ 55° | 71.1° | ff_cold | LNA extracted | met |
+| tank_high_block (tank.toml) | ≥ 2.62 GHz | 2.842 GHz | ss_hot | tank extracted | met |
+| startup_lo_last / startup_latch | ≤ 50 mV | 7.3 / 7.3 mV | ss_cold | extracted core | met |
+| startup_bias_ff_hot / startup_ring_ff_hot | ≤ 50 mV / ≤ 1 mV | 2.1 / 0.000004 mV | ff, 1.62 V, 85 C, low | extracted core | met |
+| lna_nf_crossed | ≤ 4.5 dB | 4.59 dB | ss_hot_low, code 7 at 2.81 GHz | extracted core | **unmet**, listed |
 
-The drawn core passes the kit's KLayout DRC deck and Magic's full rules with zero errors and
-matches its xschem netlists in LVS (run 7). The planted faults are caught: a layout slip in the
-tank (tests/faults/tank_row7_via.patch, caught by LVS in signoff/tank.toml) and a circuit slip in
-the bias leaf (tests/faults/mp_mirror_ratio.patch, MP's mirror at the wrong ratio, caught by
-fb_low: g 0.28 at tt).
+The last three groups are the project's own rows. The drawn core passes the kit's KLayout DRC
+deck and Magic's full rules with zero errors and matches its xschem netlists in LVS. Three
+planted faults are caught: a layout slip in the tank (`tests/faults/tank_row7_via.patch`, by LVS
+in signoff/tank.toml), MP's mirror at the wrong ratio in the bias leaf
+(`tests/faults/mp_mirror_ratio.patch`, by fb_low) and the TIA's feedback resistors at half width
+(`tests/faults/tia_rf_width.patch`, by model_iip3).
 
-Open items stand in `signoff/pending`, which CI prints: the model and its rows and fault (later
-work), and lna_nf_crossed, whose best figure is 4.59 dB extracted (4.39 dB with the LNA a
-schematic and the tank extracted) against 4.5 dB: at low-resistance poly the ID1 resistors and
-vxref fall together, and the attempts of `doc/failures.rst` (F14, F17) did not close it.
-lna_nf itself (ss_hot) is met at 4.32 dB.
-
-The datasheet (`doc/datasheet.rst`) has the curves, the per-corner tables and both layouts.
+Open: lna_nf_crossed, 4.59 dB extracted (4.39 dB with the LNA a schematic) against 4.5 dB at
+ss, 1.62 V, 85 C with low-resistance poly, where the ID1 resistors and vxref fall together; out
+of reach after the attempts of `doc/failures.rst` F14 and F17, and printed from
+`signoff/pending` by CI. Input 1 dB compression: −24.2 dBm at tt (run 9). The datasheet
+(`doc/datasheet.rst`) has the curves, the per-corner tables, power by block and both layouts.
 
 ## Using it
 
-    make          # netlist every leaf, draw lna and tank, then run the receiver's conversion
-                  # bench at the typical corner (signoff sim signoff/hunrx.toml conv --corner tt)
-    make test     # what CI runs: netlists, layouts, the project's own tests (pytest), then
+    make          # netlist every leaf, draw lna and tank, then the receiver's conversion bench
+                  # at the typical corner (signoff sim signoff/hunrx.toml conv --corner tt)
+    make test     # what CI runs: netlists, layouts, the project's tests (pytest), then
                   # signoff run, whole, on signoff/lna.toml, signoff/tank.toml, signoff/hunrx.toml
 
 `signoff run`'s last line is the verdict: SIGNOFF PASS, OPEN (all that failed is on the pending
-list), or FAIL. **Only SIGNOFF PASS is signed off.** Today signoff/lna.toml and signoff/tank.toml
-end SIGNOFF PASS and signoff/hunrx.toml ends SIGNOFF OPEN (the model, and lna_nf_crossed).
+list), or FAIL. **Only SIGNOFF PASS is signed off.**
 
-Time (run 7, 8 cores): the three `signoff run`s together took 47 min of wall time and 325
-CPU-minutes, over the 30-minute aim: with the LNA and the tank extracted one conv run takes
-106–210 s of ngspice analysis time (166 s at tt, code 5; 38 CPU-s on the schematic), and there are
-75 of them (192 CPU-min in run 8). `doc/runs.rst` has the time of `.ci/run`.
+Records longer than CI, with their results committed in `doc/records/`: `make p1db` (conv at
+rising amplitude), `make records RUN=build/signoff/FOLDER` (cascade IIP3 across each band, two
+tones through the model, power by block, the NF across each band, from a whole run's model
+folders), `make plots` (the datasheet's PNGs).
+
+Time (run 11, 8 cores): the three `signoff run`s took 58 min of wall time and 346 CPU-minutes
+(signoff/hunrx.toml: its rows 46 min, the two planted circuit faults 11 min), over the
+30-minute aim. One conv run with the extracted core takes 106–210 s of ngspice time and there
+are 75; the model bench takes 5.5–7 min a corner on a loaded machine.
 
 ## Tools it needs
 
-- `signoff` (the sign-off command on this machine; its last line is the verdict and only
-  SIGNOFF PASS is signed off), ngspice 45, xschem, Magic, Netgen and KLayout (DRC, LVS and
-  extraction through signoff), GNU make, Python 3 with numpy and pytest (`.ci/run` installs the
-  Python packages), and the SKY130 kit in `$PDK_ROOT` (`sky130A/libs.tech/xschem/xschemrc`,
+- `signoff`, the sign-off command on this machine: its last line is the verdict, and only
+  SIGNOFF PASS is signed off.
+- ngspice 45, xschem, Magic, Netgen and KLayout (DRC, LVS and extraction through signoff), GNU
+  make, and the SKY130 kit in `$PDK_ROOT` (`sky130A/libs.tech/xschem/xschemrc`,
   `sky130A/libs.tech/magic/sky130A.magicrc`, the combined ngspice models).
-- `make plots` draws the datasheet's PNGs: `doc/plots.py` needs matplotlib, `layout/png.py` the
-  klayout Python module (`$PYTHON_EXE`).
+- Python 3 with numpy, scipy, scikit-rf (the model) and pytest, each installed from PyPI by
+  `.ci/run`; every package the specification names is served, none is replaced.
+- For `make plots`: matplotlib (`doc/plots.py`) and the klayout module (`$PYTHON_EXE`,
+  `layout/png.py`).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `xschem/` | the five leaves, one a file (`lna.sch`, `tank.sch`, `mixer.sch`, `tia.sch`, `bias.sch`) |
+| `xschem/` | the five leaves, one a file |
 | `layout/` | `lna.tcl`, `tank.tcl` (Magic scripts that draw the two leaves with the kit's device generators), `png.py` |
-| `spice/` | levels above: `frontend.spice`, `hunrx.spice` (`hunrx_open` with every loop open on a port pair, and `hunrx`), `coil.spice`, `wire_loads.spice` (wiring of the schematic leaves and the tank bus), `bands.spice` |
-| `benches/` | the ngspice decks (tune, fbloop, lnanoise, conv, tiastab, lnacm, startup), `measure.py` and `nf290.py` (the figures from each deck's data), `bandtable.py` (the band table from tune's data) |
+| `spice/` | the levels above: `frontend.spice`, `hunrx.spice` (`hunrx_open`, every loop open on a port pair, and `hunrx`), `coil.spice`, `wire_loads.spice`, `bands.spice` |
+| `benches/` | the ngspice decks, `measure.py` and `nf290.py` (figures from each deck's data), `bandtable.py`, `power.sp` (power by block, a record) |
+| `model/` | `hunrx_model.py` (equations 1–3, the cascade), `bench.py` (the model bench), `decks/`, `records.py` |
 | `signoff/` | `hunrx.toml`, `lna.toml`, `tank.toml`, the locked `*.limits.toml` (unchanged copies), `pending` |
-| `tests/` | tests of the measurements, `cases/`, `faults/` (planted faults) |
-| `doc/` | `datasheet.rst`, `design_review.rst`, `failures.rst`, `runs.rst`, `benches.rst`, plots |
+| `tests/` | tests of the measurements and the model, `cases/`, `faults/` (planted faults) |
+| `doc/` | `datasheet.rst`, `benches.rst`, `design_review.rst`, `failures.rst`, `runs.rst`, `records/`, plots |
