@@ -239,6 +239,26 @@ of 2.7 against 2.8 for a cubic).
 Two tones through the model at tt in its worst band: the fundamental and third-order product
 referred to the baseband, from the cascade's gain and intercept (``twotone_tt.csv``).
 
+Two tones on transistors at band 0 (run 14, ``twotone_tr_tt.csv``; conv's receiver with the LO
+at 2.30 GHz and tones 7.5 and 10 MHz above it, 200 ns to settle, then 400 ns of I output; the
+products at 5 and 12.5 MHz, clear of every second-order one):
+
+==============  ==================  ====================  ========================
+input a tone    baseband a tone     third-order product   intercept extrapolated
+==============  ==================  ====================  ========================
+-40 dBm         0.200 V             0.30 mV (-56 dB)      -11.8 dBm (a floor)
+-35 dBm         0.355 V             0.72 mV (-54 dB)      -8.1 dBm (a floor)
+-30 dBm         0.597 V             29.3 mV (-26 dB)      -16.9 dBm
+==============  ==================  ====================  ========================
+
+From -40 to -35 dBm the product grows by 7.6 dB, not the cubic's 15 dB: those two points read
+the transient's own floor, 54-56 dB under the tones, and bound the intercept from below.  At
+-30 dBm a tone the two tones' peaks reach the TIA outputs' swing (the input 1 dB point is
+-24.2 dBm for one tone, the two tones' peak 6 dB above each), and the product rises 32 dB for
+5 dB: the intercept read there, -16.9 dBm, is that of the onset of clipping, not of a cubic.
+The model's -13.44 dBm at the same frequency (its mixer tones stop at 0.25 V on the tank, about
+-26 dBm at the input) lies between.
+
 10. Power
 ---------
 

@@ -247,3 +247,13 @@ F24. The model's records ran without the kit's ngspice init
    ``libs.tech/ngspice/spinit`` (and one thread) into the run folder as ``.spiceinit`` before
    each deck and fails if the kit has none.  The bench's figures did not move (run 12 repeats
    run 11's to the last digit); the records were made again from run 12 (run 13).
+
+F25. The two-tone record's products fell on second-order ones
+   The first two-tone runs on transistors put the tones 5 and 7.5 MHz above the LO, so the lower
+   third-order product (2 f1 - f2 = 2.5 MHz) lay on the tones' difference and the upper one
+   (2 f2 - f1 = 10 MHz) on the first tone's second harmonic; the record read -11.9, -8.6 and
+   -17.7 dBm at -40, -35 and -30 dBm a tone with 80 ns of settling (run 10's netlist, before
+   the fix of F24) and -12.2, -8.8 and -17.0 dBm with 200 ns (run 12's): the low-level points
+   moved by 0.3 dB, so settling was not what set them.  Fix: tones at 7.5 and 10 MHz, whose
+   products (5 and 12.5 MHz) lie clear of 2.5, 15, 17.5 and 20 MHz.  The low-level points
+   still read a floor of the transient (run 14), which the datasheet says.

@@ -130,6 +130,16 @@ run 13 -- ``make records RUN=build/signoff/run12`` by its steps, three at a time
    0.58, total 16.54 mW (conv at 2.30 GHz in run 11: 16.51 mW).  A first power record, run
    without the kit's ngspice init, read 16.04 mW (failures F24).
 
+run 14 -- the two-tone step of make records (commit fea94cb), three runs of
+   ``model/records.py twotone-tr build/signoff/run12/spec/model/tt`` with
+   ``benches/twotone.sp`` one after another beside CI, 40 min wall
+   Two tones on transistors at band 0 (LO 2.30 GHz, tones at +7.5 and +10 MHz, 200 ns of
+   settling and a 400 ns window of the I output): third-order products 0.30, 0.72 and 29.3 mV
+   at -40, -35 and -30 dBm a tone against 0.200, 0.355 and 0.597 V of tone; intercepts
+   -11.77, -8.07 and -16.90 dBm as extrapolated.  The first two are a floor (the product grows
+   7.6 dB for 5 dB), the third the onset of the TIA outputs' clipping.  Two earlier attempts,
+   with the tones at +5 and +7.5 MHz (failures F25), are not used.
+
 Crossed corners -- commit cccb2d5, the benches tune, fbloop, lnanoise, lnacm, tiastab, conv
    (band 0) and startup once each, outside CI, with ``signoff sim build/crossx.toml BENCH
    --corner ...``: a throwaway configuration that includes the locked limits, holds the LNA
@@ -188,3 +198,9 @@ commit c3fb0f1 4 min 52 s wall; commit 95cbd13 (the circuit of run 5) 4 min 24 s
 66af43c (the circuit of run 6) 4 min 16 s wall, exit 0, 42 tests passed, SIGNOFF OPEN.
 Commit b0a778c (the circuit of runs 7 and 8, the LNA and the tank extracted): 2541 s (42 min
 21 s), passed, as the landing's CI reported it; over the 30-minute aim, mostly conv's 75 runs.
+Commit fea94cb (the model, its fault and records; the circuit of runs 7-12), ``.ci/run`` on a
+clean clone beside a copy of shared with an empty HOME and CI=true: exit 0, 3369 s (56 min,
+336 CPU-min; run 14's record shared the cores), 113 tests passed, lna and tank SIGNOFF PASS,
+hunrx SIGNOFF OPEN (lna_nf_crossed alone, on the pending list; goal model_gain_error_db
+0.137 dB; both circuit faults caught, 484 s).  Over the 30-minute aim: conv's 75 runs, the
+model at five corners and the model fault's five.

@@ -73,7 +73,11 @@ in signoff/tank.toml), MP's mirror at the wrong ratio in the bias leaf
 Open: lna_nf_crossed, 4.59 dB extracted (4.39 dB with the LNA a schematic) against 4.5 dB at
 ss, 1.62 V, 85 C with low-resistance poly, where the ID1 resistors and vxref fall together; out
 of reach after the attempts of `doc/failures.rst` F14 and F17, and printed from
-`signoff/pending` by CI. Input 1 dB compression: −24.2 dBm at tt (run 9). The datasheet
+`signoff/pending` by CI. Input 1 dB compression: −24.2 dBm at tt (run 9). Two tones on
+transistors at band 0 (run 14): at −30 dBm a tone, where the tones' peaks reach the TIA
+outputs' swing, the third-order product is 26 dB under the tones (−16.9 dBm extrapolated); at
+−35 dBm it sits at the transient's floor, 54 dB under (an intercept of at least −8.1 dBm). The
+model reads −13.4 dBm at that frequency. The datasheet
 (`doc/datasheet.rst`) has the curves, the per-corner tables, power by block and both layouts.
 
 ## Using it
