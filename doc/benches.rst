@@ -143,9 +143,10 @@ model (command: ``python3 model/bench.py``)
    H = 2 Av v_pin / EMF puts Zin behind the board (50 ohm, 20 pF, 150 fF a side, scikit-rf).
    Nonlinearity: each block's gains G(A) at its three amplitudes fitted to a1 + (3/4) a3 A^2;
    intercept amplitude ``sqrt(4/3 |a1/a3|)``; the mixer's, in tank volts, referred to the input by
-   ``|H|`` of each band; the cascade's 1/A^2 = sum 1/A_k^2.  Noise: DSB factor F_LNA + S / (2 G^2
-   k T0 R), S the frozen-LO output density averaged over 1-10 MHz, G the model's conversion
-   gain, R = 100 ohm (an estimate: ngspice has no periodic noise analysis).
+   ``|H|`` of each band; the cascade's 1/A^2 = sum 1/A_k^2.  Noise: DSB factor by Friis,
+   F_LNA + (F_mix - 1) / ``|H|^2`` with F_mix - 1 = S / (2 a1^2 k T0 R), S the frozen-LO output
+   density averaged over 1-10 MHz, a1 the mixer's, R = 100 ohm (an estimate: ngspice has no
+   periodic noise analysis).
 
    - iip3_dbm: the cascade's IIP3, available power a tone, worst of the seven band centres
      (iip3_worst_band names it)

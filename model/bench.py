@@ -18,15 +18,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import hunrx_model as hm  # noqa: E402
 import measure as meas  # noqa: E402  (benches/measure.py)
+import nf290  # noqa: E402
+from bandtable import BANDS as BAND_EDGES_HZ  # noqa: E402  (TDD LTE edges, Hz)
 
 ROOT  = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
 LEVELS = ("spice/hunrx.spice", "spice/frontend.spice", "spice/coil.spice",
           "spice/wire_loads.spice")
 
-# ---- bands: TDD LTE edges (3GPP TS 36.101, table 5.5-1), MHz; band 0 is 2.30 GHz -------------
-BAND_EDGES_MHZ = {33: (1900, 1920), 34: (2010, 2025), 36: (1930, 1990), 37: (1910, 1930),
-                  38: (2570, 2620), 39: (1880, 1920), 40: (2300, 2400)}
+# ---- band 0 is 2.30 GHz at the code nearest it ---------------------------------------------
 F_BAND0_HZ = 2.30e9
 
 # ---- tones ------------------------------------------------------------------------------------
@@ -47,7 +47,7 @@ class BenchError(Exception):
 def band_codes(text: str) -> dict[int, int]:
     """band -> code from the `.param code_b0=5 code_b33=3 ...` line of spice/bands.spice."""
     codes = {int(b): int(c) for b, c in re.findall(r"\bcode_b(\d+)\s*=\s*(\d+)", text)}
-    need = [0, *BAND_EDGES_MHZ]
+    need = [0, *BAND_EDGES_HZ]
     missing = [b for b in need if b not in codes]
     if missing:
         raise BenchError(f"bands.spice: no code for band {', '.join(map(str, missing))}")
@@ -59,8 +59,8 @@ def band_codes(text: str) -> dict[int, int]:
 def band_centre_hz(band: int) -> float:
     if band == 0:
         return F_BAND0_HZ
-    lo, hi = BAND_EDGES_MHZ[band]
-    return 0.5 * (lo + hi) * 1e6
+    lo, hi = BAND_EDGES_HZ[band]
+    return 0.5 * (lo + hi)
 
 
 # ---- data files ---------------------------------------------------------------------------------
@@ -193,11 +193,14 @@ class Ports:
     def nf_noise_db(self, f: float, code: int) -> float:
         """LNA NF from .noise with the source referred to 290 K."""
         fn, vn2 = self.nz[code]
-        v2 = float(np.interp(f, fn, vn2))
-        r = 2 * hm.RS_OHM
-        own = 4 * hm.K_BOLTZMANN * (self.source_temp_c + 273.15) * r
-        ref = 4 * hm.K_BOLTZMANN * hm.T0_KELVIN * r
-        return hm.nf_db((v2 - own + ref) / ref)
+        try:
+            return nf290.nf_db(float(np.interp(f, fn, vn2)), 2 * hm.RS_OHM, self.source_temp_c)
+        except ValueError as err:
+            raise BenchError(f"LNA noise, code {code}: {err}") from None
+
+    def lna_gain(self, f: float, code: int) -> complex:
+        """The model's differential tank amplitude over Va at f, equations 1 and 2."""
+        return complex(hm.lna_gain_avail(f, **self.params(f, code))[0])
 
 
 # ---- single tones -------------------------------------------------------------------------------
@@ -231,6 +234,18 @@ def mix_tone_gains(run: Path) -> tuple[list[float], list[complex], float]:
     return amps, gains, settle
 
 
+def lna_fits(run: Path, amps: list[float]) -> dict[int, tuple[complex, complex]]:
+    """(a1, a3) of each band's LNA tones."""
+    return {b: hm.cubic_fit(amps, lna_tone_gains(run, f"lnatone_{b}", amps))
+            for b in BAND_EDGES_HZ}
+
+
+def mix_fit(run: Path) -> tuple[tuple[complex, complex], float]:
+    """(a1, a3) of the mixer and TIAs in tank volts, and their settling."""
+    amps, gains, settle = mix_tone_gains(run)
+    return hm.cubic_fit(amps, gains), settle
+
+
 # ---- the bench ----------------------------------------------------------------------------------
 def measure(env: dict[str, str]) -> dict[str, float]:
     run = Path(env["SIGNOFF_DIR"])
@@ -241,20 +256,17 @@ def measure(env: dict[str, str]) -> dict[str, float]:
 
     # LNA single tones, each band at its centre with its code
     lna_va = [hm.va_from_dbm(p) for p in LNA_TONES_DBM]
-    lna_fit = {}
-    for band in BAND_EDGES_MHZ:
-        f = band_centre_hz(band)
-        name = f"lnatone_{band}"
-        run_deck(name, f".param frf={f:.6g} {code_bits(codes[band])} a1={lna_va[0]:.6g} "
-                       f"a2={lna_va[1]:.6g} a3={lna_va[2]:.6g} nseg={LNA_SEG_CYCLES}", env)
-        lna_fit[band] = hm.cubic_fit(lna_va, lna_tone_gains(run, name, lna_va))
+    for band in BAND_EDGES_HZ:
+        run_deck(f"lnatone_{band}", f".param frf={band_centre_hz(band):.6g} "
+                 f"{code_bits(codes[band])} a1={lna_va[0]:.6g} a2={lna_va[1]:.6g} "
+                 f"a3={lna_va[2]:.6g} nseg={LNA_SEG_CYCLES}", env)
+    lna_fit = lna_fits(run, lna_va)
 
     # mixer and TIAs with the LO running, tank driven, band-0 code
     run_deck("mixtone", f".param flo={F_BAND0_HZ:.6g} {code_bits(codes[0])} "
                         f"a1={MIX_TONES_V[0]} a2={MIX_TONES_V[1]} a3={MIX_TONES_V[2]} "
                         f"nseg={MIX_SEG_CYCLES}", env)
-    mix_amps, mix_gains, mix_settle = mix_tone_gains(run)
-    a1m, a3m = hm.cubic_fit(mix_amps, mix_gains)
+    (a1m, a3m), mix_settle = mix_fit(run)
     mix_iip3_tank = hm.iip3_amplitude(a1m, a3m)
 
     return evaluate(ports, codes, lna_fit, lna_va, (a1m, a3m), mix_iip3_tank, mix_settle, run)
@@ -263,10 +275,10 @@ def measure(env: dict[str, str]) -> dict[str, float]:
 def evaluate(ports, codes, lna_fit, lna_va, mix_fit, mix_iip3_tank, mix_settle, run):
     a1m, _ = mix_fit
     rows, iip3 = [], {}
-    for band in BAND_EDGES_MHZ:
+    for band in BAND_EDGES_HZ:
         f, code = band_centre_hz(band), codes[band]
         p = ports.params(f, code)
-        h = complex(hm.lna_gain_avail(f, **p)[0])
+        h = ports.lna_gain(f, code)
         a1, a3 = lna_fit[band]
         lna_iip3 = hm.iip3_amplitude(a1, a3)
         mix_ref = mix_iip3_tank / abs(h)
@@ -289,11 +301,15 @@ def evaluate(ports, codes, lna_fit, lna_va, mix_fit, mix_iip3_tank, mix_settle, 
 
     # band 0: gain and noise
     p0 = ports.params(F_BAND0_HZ, codes[0])
-    h0 = abs(complex(hm.lna_gain_avail(F_BAND0_HZ, **p0)[0]))
+    h0 = abs(ports.lna_gain(F_BAND0_HZ, codes[0]))
     gain = h0 * abs(a1m)
     f_lna = float(hm.noise_factor_eq3(p0["gm_mp"], p0["zl"]))
-    f_mix = hm.mixer_factor_dsb(ports.mix_noise_v2, gain)
-    nf = hm.nf_db(f_lna + f_mix)
+    # Friis, in Va units: the mixer's own DSB factor over its baseband gain a1, after the LNA's
+    # gain |H|^2
+    f_mixer = 1.0 + hm.mixer_factor_dsb(ports.mix_noise_v2, abs(a1m))
+    f_cascade = hm.friis([f_lna, f_mixer], [h0 ** 2])
+    f_mix = f_cascade - f_lna
+    nf = hm.nf_db(f_cascade)
     f_lna_noise = 10 ** (ports.nf_noise_db(F_BAND0_HZ, codes[0]) / 10)
 
     # LNA noise at the code-7 peak, equation 3 against .noise
@@ -316,7 +332,7 @@ def evaluate(ports, codes, lna_fit, lna_va, mix_fit, mix_iip3_tank, mix_settle, 
         "lna_nf_eq3_db": hm.nf_db(f_lna),
         "lna_nf_noise_db": ports.nf_noise_db(F_BAND0_HZ, codes[0]),
         "mixer_nf_share": f_mix,
-        "nf_dsb_lna_noise_db": hm.nf_db(f_lna_noise + f_mix),
+        "nf_dsb_lna_noise_db": hm.nf_db(hm.friis([f_lna_noise, f_mixer], [h0 ** 2])),
         "g_band0": hm.feedback_g(p0["gm_mp"], p0["zl"]).real,
         "code7_peak_ghz": f7 / 1e9,
         "lna_nf_eq3_code7_db": hm.nf_db(float(hm.noise_factor_eq3(p7["gm_mp"], p7["zl"]))),
@@ -338,8 +354,8 @@ def write_csv(path: Path, rows: list[dict]) -> None:
 def write_nf_curves(path: Path, ports: Ports, codes: dict[int, int]) -> None:
     """LNA NF across each band: equation 3 and .noise, at the band's code."""
     rows = []
-    for band, (lo, hi) in BAND_EDGES_MHZ.items():
-        for f in np.linspace(lo * 1e6, hi * 1e6, 5):
+    for band, (lo, hi) in BAND_EDGES_HZ.items():
+        for f in np.linspace(lo, hi, 5):
             p = ports.params(f, codes[band])
             rows.append({"band": band, "code": codes[band], "f_ghz": f / 1e9,
                          "nf_eq3_db": hm.nf_db(float(hm.noise_factor_eq3(p["gm_mp"], p["zl"]))),

@@ -152,9 +152,9 @@ def friis(factors, gains):
 
 
 def mixer_factor_dsb(s_out_v2, conv_gain, r_diff=2 * RS_OHM, t=T0_KELVIN):
-    """The mixer and TIAs' noise factor less one, referred to the source for a zero-IF (DSB)
-    output: their own output density over the source's, which both sidebands bring,
-    2 G^2 k T0 R (G: baseband amplitude over Va)."""
+    """A stage's noise factor less one for a zero-IF (DSB) output: its own output density over
+    that of a source of r_diff at its input, which both sidebands bring, 2 G^2 k T0 R (G: the
+    baseband amplitude over the input amplitude, Va's units)."""
     if s_out_v2 < 0 or conv_gain <= 0:
         raise ModelError("mixer_factor_dsb: negative noise or a gain that is not positive")
     return s_out_v2 / (2.0 * conv_gain ** 2 * K_BOLTZMANN * t * r_diff)

@@ -22,11 +22,8 @@ def load(run: Path):
     codes = bench.band_codes((bench.ROOT / "spice/bands.spice").read_text())
     ports = bench.Ports(run)
     va = [hm.va_from_dbm(p) for p in bench.LNA_TONES_DBM]
-    lna = {b: hm.cubic_fit(va, bench.lna_tone_gains(run, f"lnatone_{b}", va))
-           for b in bench.BAND_EDGES_MHZ}
-    amps, gains, _ = bench.mix_tone_gains(run)
-    a1m, a3m = hm.cubic_fit(amps, gains)
-    return codes, ports, va, lna, (a1m, a3m)
+    mix, _ = bench.mix_fit(run)
+    return codes, ports, va, bench.lna_fits(run, va), mix
 
 
 def env_of(run: Path) -> dict[str, str]:
@@ -45,9 +42,9 @@ def iip3_sweep(run: Path, out: Path) -> None:
     mix_tank = hm.iip3_amplitude(a1m, a3m)
     env = env_of(run)
     rows = []
-    for band, (lo, hi) in bench.BAND_EDGES_MHZ.items():
-        for where, f in (("lower", lo * 1e6), ("centre", bench.band_centre_hz(band)),
-                         ("upper", hi * 1e6)):
+    for band, (lo, hi) in bench.BAND_EDGES_HZ.items():
+        for where, f in (("lower", lo), ("centre", bench.band_centre_hz(band)),
+                         ("upper", hi)):
             if where == "centre":
                 a1, a3 = lna[band]
             else:
@@ -56,7 +53,7 @@ def iip3_sweep(run: Path, out: Path) -> None:
                                      f"a1={va[0]:.6g} a2={va[1]:.6g} a3={va[2]:.6g} "
                                      f"nseg={bench.LNA_SEG_CYCLES}", env)
                 a1, a3 = hm.cubic_fit(va, bench.lna_tone_gains(run, name, va))
-            h = abs(complex(hm.lna_gain_avail(f, **ports.params(f, codes[band]))[0]))
+            h = abs(ports.lna_gain(f, codes[band]))
             lna_a = hm.iip3_amplitude(a1, a3)
             total = hm.cascade_iip3([lna_a, mix_tank / h])
             rows.append({"band": band, "where": where, "f_ghz": f"{f / 1e9:.4f}",
@@ -71,9 +68,9 @@ def two_tone(run: Path, out: Path) -> None:
     codes, ports, va, lna, (a1m, a3m) = load(run)
     mix_tank = hm.iip3_amplitude(a1m, a3m)
     worst, worst_a = None, math.inf
-    for band in bench.BAND_EDGES_MHZ:
+    for band in bench.BAND_EDGES_HZ:
         f = bench.band_centre_hz(band)
-        h = abs(complex(hm.lna_gain_avail(f, **ports.params(f, codes[band]))[0]))
+        h = abs(ports.lna_gain(f, codes[band]))
         a = hm.cascade_iip3([hm.iip3_amplitude(*lna[band]), mix_tank / h])
         if a < worst_a:
             worst, worst_a, worst_h = band, a, h
@@ -141,7 +138,7 @@ def two_tone_transistors(run: Path, out: Path) -> None:
     codes, ports, va, lna, (a1m, a3m) = load(run)
     env = env_of(run)
     f0 = bench.F_BAND0_HZ
-    h = abs(complex(hm.lna_gain_avail(f0, **ports.params(f0, codes[0]))[0]))
+    h = abs(ports.lna_gain(f0, codes[0]))
     bench.run_deck("lnatone_0", f".param frf={f0:.6g} {bench.code_bits(codes[0])} "
                                 f"a1={va[0]:.6g} a2={va[1]:.6g} a3={va[2]:.6g} "
                                 f"nseg={bench.LNA_SEG_CYCLES}", env)
