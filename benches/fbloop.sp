@@ -76,5 +76,6 @@ while state < 2
   end
   let state = state + 1
 end
+rusage time
 .endc
 .end

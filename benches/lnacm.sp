@@ -77,5 +77,6 @@ while code < 8
   destroy $p1
   let code = code + 7
 end
+rusage time
 .endc
 .end

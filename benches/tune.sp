@@ -67,5 +67,6 @@ while code < 8
   destroy
   let code = code + 1
 end
+rusage time
 .endc
 .end

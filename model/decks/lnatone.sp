@@ -63,5 +63,6 @@ let trf = v(ptrf)[0]
 let tseg = v(pts)[0]
 echo "trf = $&trf" > lnatone_params.txt
 echo "tseg = $&tseg" >> lnatone_params.txt
+rusage time
 .endc
 .end

@@ -73,5 +73,6 @@ let tlo = v(ptlo)[0]
 let tseg = v(pts)[0]
 echo "tlo = $&tlo" > mixtone_params.txt
 echo "tseg = $&tseg" >> mixtone_params.txt
+rusage time
 .endc
 .end

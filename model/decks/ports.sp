@@ -147,5 +147,6 @@ let so2 = onoise_spectrum^2
 wrdata ports_mixnz.dat so2
 setplot const
 destroy all
+rusage time
 .endc
 .end
