@@ -48,6 +48,12 @@ set num_threads=1
 op
 let tsrc = @rsp[temp]
 set tsrcv = $&tsrc
+* M1's gate headroom at code 7 (the MP leg off: M1 carries the most current), the higher gate
+let vgp = v(xdut.x1.xfe.xlna.gp)
+let vgn = v(xdut.x1.xfe.xlna.gn)
+let vgm = vgp*(vgp ge vgn) + vgn*(vgp lt vgn)
+let margin = v(vdd) - vgm
+echo "gate_margin_v = $&margin"
 ac lin 2701 1.3e9 4.0e9
 let h = mag((v(xdut.outp) - v(xdut.outn))/(v(sp) - v(sn)))
 meas ac fpk max_at h
@@ -63,5 +69,6 @@ echo "source_ohm = 100" >> nf_input.txt
 echo "source_temp_c = $tsrcv" >> nf_input.txt
 echo "peak_gain = $hpkv" >> nf_input.txt
 shell cat nf_input.txt
+rusage time
 .endc
 .end

@@ -7,16 +7,16 @@
 * ---- hunrx_open with a supply pin a block (tests/test_power_deck.py keeps it in step) ----------
 .subckt hunrx_meter rfp rfn lo0 lo90 lo180 lo270 b2 b1 b0 en ibias vdd_fe vdd_mix vdd_tia
 + vdd_bias vss outp outn lcmo lcmg iop ifp ion ifn icmo icmi qop qfp qon qfn qcmo qcmi
-xfe   rfp rfn outp outn b2 b1 b0 vbp_mp vbn_id1 vbp vxref lcmo lcmg en vdd_fe vss frontend
+xfe   rfp rfn outp outn b2 b1 b0 vbp_mp vbn_id1 vbq vbp vxref lcmo lcmg en vdd_fe vss frontend
 xmix  outp outn lo0 lo90 lo180 lo270 ip in qp qn vcm en vdd_mix vss mixer
 xtiai ip in iop ion ifp ifn icmo icmi vcm vbn vbp vdd_tia vss tia
 xtiaq qp qn qop qon qfp qfn qcmo qcmi vcm vbn vbp vdd_tia vss tia
-xbias ibias en b2 vbn_id1 vbp_mp vbn vbp vxref vcm vdd_bias vss bias
+xbias ibias en b2 vbn_id1 vbq vbp_mp vbn vbp vxref vcm vdd_bias vss bias
 xwl_mix  outp outn lo0 lo90 lo180 lo270 ip in qp qn vcm vss wl_mixer
 xwl_tiai ip in iop ion ifp ifn icmo icmi vss wl_tia
 xwl_tiaq qp qn qop qon qfp qfn qcmo qcmi vss wl_tia
-xwl_bias vbn_id1 vbp_mp vbn vbp vxref vcm vss wl_bias
-xwl_top  outp outn ip in qp qn iop ion qop qon vbn_id1 vbp_mp vbn vbp vxref vcm vss wl_top
+xwl_bias vbn_id1 vbq vbp_mp vbn vbp vxref vcm vss wl_bias
+xwl_top  outp outn ip in qp qn iop ion qop qon vbn_id1 vbq vbp_mp vbn vbp vxref vcm vss wl_top
 .ends hunrx_meter
 
 * ---- supplies: one meter a block; the reference is fed from the bias meter ---------------------

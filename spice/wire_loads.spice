@@ -33,8 +33,9 @@ Ccmi     cmi     vss  5f
 .ends wl_tia
 
 * ---- bias's own wiring -----------------------------------------------------------------------
-.subckt wl_bias vbn_id1 vbp_mp vbn vbp vxref vcm vss
+.subckt wl_bias vbn_id1 vbq vbp_mp vbn vbp vxref vcm vss
 Cvbn_id1 vbn_id1 vss  3f
+Cvbq     vbq     vss  3f
 Cvbp_mp  vbp_mp  vss  3f
 Cvbn     vbn     vss  3f
 Cvbp     vbp     vss  3f
@@ -43,7 +44,7 @@ Cvcm     vcm     vss  3f
 .ends wl_bias
 
 * ---- between the blocks (stays) --------------------------------------------------------------
-.subckt wl_top outp outn ip in qp qn iop ion qop qon vbn_id1 vbp_mp vbn vbp vxref vcm vss
+.subckt wl_top outp outn ip in qp qn iop ion qop qon vbn_id1 vbq vbp_mp vbn vbp vxref vcm vss
 * mixer outputs to the TIA inputs: about 80 um
 Cip      ip      vss  12f
 Cin      in      vss  12f
@@ -56,6 +57,7 @@ Cqop     qop     vss  15f
 Cqon     qon     vss  15f
 * bias distribution: about 300 um each
 Cvbn_id1 vbn_id1 vss  30f
+Cvbq     vbq     vss  30f
 Cvbp_mp  vbp_mp  vss  30f
 Cvbn     vbn     vss  30f
 Cvbp     vbp     vss  30f

@@ -12,6 +12,7 @@ C {devices/ipin.sym} -400 -380 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -400 -350 0 0 {name=p2 lab=en}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=b2}
 C {devices/opin.sym} -400 -290 0 0 {name=p4 lab=vbn_id1}
+C {devices/opin.sym} -400 -50 0 0 {name=p12 lab=vbq}
 C {devices/opin.sym} -400 -260 0 0 {name=p5 lab=vbp_mp}
 C {devices/opin.sym} -400 -230 0 0 {name=p6 lab=vbn}
 C {devices/opin.sym} -400 -200 0 0 {name=p7 lab=vbp}
@@ -130,16 +131,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=CMPB model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1000 770 0 0 {name=l86 lab=vbp_mp}
 C {devices/lab_pin.sym} 1000 830 0 0 {name=l87 lab=vdd}
 
-T {vxref, vcm: 50 uA (5 x MPD) into res_high_po strings of about 10 k each (vxref 0.50 V, vcm
-0.50 V at tt), decoupled by 0.8 pF; the voltage follows the poly corner (vxref 0.44 V at ss, 85 C,
-res low; 0.55 V at ss_hot, where M1's gate reaches 1.46 V), and the loops are judged against these
-nodes} 0 910 0 0 0.15 0.15 {}
+T {vxref, vcm: 50 uA (5 x MPD) into res_high_po strings (vxref 0.42 V, vcm 0.50 V at tt),
+decoupled by 0.8 pF; the voltages follow the poly corner (vxref 0.49 V at ss_hot, where
+M1's gate must stay 0.2 V under vdd), and the loops are judged against these nodes} 0 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MP2 W=40 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l88 lab=vbp}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l90 lab=vxref}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l91 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=RX W=1 L=28 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=RX W=1 L=23.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 970 0 0 {name=l92 lab=vxref}
 C {devices/lab_pin.sym} 200 1030 0 0 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l94 lab=vss}
@@ -158,3 +158,56 @@ C {devices/lab_pin.sym} 780 1000 0 0 {name=l103 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=CCM model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 970 0 0 {name=l104 lab=vcm}
 C {devices/lab_pin.sym} 1000 1030 0 0 {name=l105 lab=vss}
+
+T {vbq, the LNA injectors' gate: QA, lvt, and QB, standard Vt, share one gate voltage in weak
+and moderate inversion; QB's current (about 27 uA at tt) rises with temperature and with the
+slow corner, as M1's need for current does (1.6x at ss_hot, 0.5x at ff_cold)} 0 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MQS W=32 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l201 lab=vbp}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l202 lab=vdd}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l203 lab=qa}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l204 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1200 0 0 {name=MQA W=80 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l205 lab=qa}
+C {devices/lab_pin.sym} 220 1170 0 0 {name=l206 lab=qa}
+C {devices/lab_pin.sym} 220 1230 0 0 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 220 1200 0 0 {name=l208 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MQB W=640 L=1 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l209 lab=qa}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l210 lab=qb}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l212 lab=vss}
+T {QB's current mirrored into vbq, where MQC draws 30.5 uA from vbn (W 12.2):
+the replica MJD carries what is left, max(0, 30.5 uA - I(QB)), about 1.6 uA at tt,
+15 uA at ff_cold, none when hot} 600 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MQP1 W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l213 lab=qb}
+C {devices/lab_pin.sym} 620 1170 0 0 {name=l214 lab=vdd}
+C {devices/lab_pin.sym} 620 1230 0 0 {name=l215 lab=qb}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l216 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MQP2 W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l217 lab=qb}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l218 lab=vdd}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l219 lab=vbq}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l220 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MQC W=12.2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1200 0 0 {name=l221 lab=vbn}
+C {devices/lab_pin.sym} 1020 1170 0 0 {name=l222 lab=vbq}
+C {devices/lab_pin.sym} 1020 1230 0 0 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 1020 1200 0 0 {name=l224 lab=vss}
+T {Injector replica: 1/50 of MJP/MJN (W 1, L 0.5) over 17 k, so the LNA's injectors
+sit at the same current density; MSQ holds vbq at vdd with en = 0} 0 1310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MJD W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l225 lab=vbq}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l226 lab=jd}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l227 lab=vbq}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l228 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 200 1400 0 0 {name=RJD W=1 L=51 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1370 0 0 {name=l229 lab=vdd}
+C {devices/lab_pin.sym} 200 1430 0 0 {name=l230 lab=jd}
+C {devices/lab_pin.sym} 180 1400 0 0 {name=l231 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=MSQ W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l232 lab=en}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l233 lab=vdd}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l234 lab=vbq}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l235 lab=vdd}

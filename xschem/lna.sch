@@ -14,6 +14,7 @@ C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=outp}
 C {devices/iopin.sym} -400 -290 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} -400 -260 0 0 {name=p5 lab=vbp}
 C {devices/ipin.sym} -400 -230 0 0 {name=p6 lab=vbn_id1}
+C {devices/ipin.sym} -400 10 0 0 {name=p14 lab=vbq}
 C {devices/ipin.sym} -400 -200 0 0 {name=p7 lab=vbpc}
 C {devices/ipin.sym} -400 -170 0 0 {name=p8 lab=vxref}
 C {devices/opin.sym} -400 -140 0 0 {name=p9 lab=cmo}
@@ -22,31 +23,91 @@ C {devices/ipin.sym} -400 -80 0 0 {name=p11 lab=en}
 C {devices/iopin.sym} -400 -50 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -400 -20 0 0 {name=p13 lab=vss}
 
-T {M1: gm about 22 mS at 2 mA (tt): the noise term falls as 1/gm1, the input runs overmatched within
-the S11 limit; L 0.15 (longer L gives more channel noise in this kit);
-12 fingers of 10 um} 0 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1P W=120 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=gp}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=dp}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=rfp}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1N W=120 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=gn}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l6 lab=dn}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l7 lab=rfn}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-T {M2: lvt cascode, gate at vdd, so M1 keeps about 0.4 V Vds at ss_cold;
-same width as M1} 400 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2P W=80 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=vcas}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l10 lab=outp}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l11 lab=dp}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M2N W=80 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l13 lab=vcas}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l14 lab=outn}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=dn}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
+T {M1: four segments a side, W 30 each (12 fingers of 2.5 um, gate fed from both ends:
+the hand count in layout/lna.tcl); 120 um a side: more width costs S11 at code 7
+(the doubled Cgs) and gives no noise figure back; L 0.15} 0 -290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1P0 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l201 lab=gp}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l202 lab=dp0}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l203 lab=rfp}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=l204 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1N0 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l205 lab=gn}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=l206 lab=dn0}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l207 lab=rfn}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=l208 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M1P1 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l209 lab=gp}
+C {devices/lab_pin.sym} 220 -230 0 0 {name=l210 lab=dp1}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l211 lab=rfp}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l212 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M1N1 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -100 0 0 {name=l213 lab=gn}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=l214 lab=dn1}
+C {devices/lab_pin.sym} 220 -70 0 0 {name=l215 lab=rfn}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=l216 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M1P2 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l217 lab=gp}
+C {devices/lab_pin.sym} 420 -230 0 0 {name=l218 lab=dp2}
+C {devices/lab_pin.sym} 420 -170 0 0 {name=l219 lab=rfp}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l220 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M1N2 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l221 lab=gn}
+C {devices/lab_pin.sym} 420 -130 0 0 {name=l222 lab=dn2}
+C {devices/lab_pin.sym} 420 -70 0 0 {name=l223 lab=rfn}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l224 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M1P3 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l225 lab=gp}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l226 lab=dp3}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=l227 lab=rfp}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l228 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M1N3 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -100 0 0 {name=l229 lab=gn}
+C {devices/lab_pin.sym} 620 -130 0 0 {name=l230 lab=dn3}
+C {devices/lab_pin.sym} 620 -70 0 0 {name=l231 lab=rfn}
+C {devices/lab_pin.sym} 620 -100 0 0 {name=l232 lab=vss}
+T {M2: lvt cascode per segment, W 20 (8 fingers of 2.5 um), gate vcas;
+each segment keeps its own cascode node for the gain modes} 800 -290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=M2P0 W=20 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l233 lab=vcas}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=l234 lab=outp}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l235 lab=dp0}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=l236 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=M2N0 W=20 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=l237 lab=vcas}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l238 lab=outn}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=l239 lab=dn0}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=l240 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=M2P1 W=20 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l241 lab=vcas}
+C {devices/lab_pin.sym} 1020 -230 0 0 {name=l242 lab=outp}
+C {devices/lab_pin.sym} 1020 -170 0 0 {name=l243 lab=dp1}
+C {devices/lab_pin.sym} 1020 -200 0 0 {name=l244 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -100 0 0 {name=M2N1 W=20 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=l245 lab=vcas}
+C {devices/lab_pin.sym} 1020 -130 0 0 {name=l246 lab=outn}
+C {devices/lab_pin.sym} 1020 -70 0 0 {name=l247 lab=dn1}
+C {devices/lab_pin.sym} 1020 -100 0 0 {name=l248 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=M2P2 W=20 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l249 lab=vcas}
+C {devices/lab_pin.sym} 1220 -230 0 0 {name=l250 lab=outp}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l251 lab=dp2}
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l252 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=M2N2 W=20 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=l253 lab=vcas}
+C {devices/lab_pin.sym} 1220 -130 0 0 {name=l254 lab=outn}
+C {devices/lab_pin.sym} 1220 -70 0 0 {name=l255 lab=dn2}
+C {devices/lab_pin.sym} 1220 -100 0 0 {name=l256 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -200 0 0 {name=M2P3 W=20 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l257 lab=vcas}
+C {devices/lab_pin.sym} 1420 -230 0 0 {name=l258 lab=outp}
+C {devices/lab_pin.sym} 1420 -170 0 0 {name=l259 lab=dp3}
+C {devices/lab_pin.sym} 1420 -200 0 0 {name=l260 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -100 0 0 {name=M2N3 W=20 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -100 0 0 {name=l261 lab=vcas}
+C {devices/lab_pin.sym} 1420 -130 0 0 {name=l262 lab=outn}
+C {devices/lab_pin.sym} 1420 -70 0 0 {name=l263 lab=dn3}
+C {devices/lab_pin.sym} 1420 -100 0 0 {name=l264 lab=vss}
 
 T {ID1 switch: nfet at the ground end of the sink, gate vbn_id1 (vdd with en): about 15 ohm on,
 so the resistor sets the current; off with en = 0} 0 110 0 0 0.15 0.15 {}
@@ -60,15 +121,14 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l21 lab=vbn_id1}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l22 lab=sn}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l24 lab=vss}
-T {ID1 resistor: about 230 ohm (0.49 sq, 10 um wide) from each input; the CMFB holds the
-input at vxref (0.5 V at tt), a poly replica, so I = vxref/R tracks the reference current (about
-2.1 mA) by a ratio of poly resistors. Its noise term is Rs/R: the highest vxref that M1's gate
-headroom allows at ss_hot keeps R large} 400 110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RDP W=10 L=4.9 model=res_high_po spiceprefix=X mult=1}
+T {ID1 resistor: about 170 ohm (0.4 sq, 10 um wide) from each input; the CMFB holds the
+input at vxref (0.42 V at tt, a poly replica), so I = vxref/R is a ratio of poly resistors
+(about 2 mA); vxref is as high as the M1 gate row allows at ss_hot} 400 110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RDP W=10 L=4.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l25 lab=rfp}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l26 lab=sp}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RDN W=10 L=4.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RDN W=10 L=4.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l28 lab=rfn}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l29 lab=sn}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=vss}
@@ -210,3 +270,31 @@ inverter's on-resistance} 1400 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1000 0 0 {name=CD model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 970 0 0 {name=l111 lab=vcas}
 C {devices/lab_pin.sym} 1400 1030 0 0 {name=l112 lab=vss}
+
+T {Injector: PMOS from vdd into each input, mirrored 1:50 from the bias leaf's vbq replica;
+it returns at cold and fast corners the share of the ID1 current that M1 does not need
+(about 0.8 mA at ff_cold, off when hot): gm1 within 19-23 mS over the corners} 0 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MJP W=50 L=0.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l265 lab=vbq}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l266 lab=jsp}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l267 lab=rfp}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l268 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MJN W=50 L=0.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l269 lab=vbq}
+C {devices/lab_pin.sym} 220 1170 0 0 {name=l270 lab=jsn}
+C {devices/lab_pin.sym} 220 1230 0 0 {name=l271 lab=rfn}
+C {devices/lab_pin.sym} 220 1200 0 0 {name=l272 lab=vdd}
+T {Injector degeneration: about 340 ohm, 1/50 of the replica's, so its noise
+stays under the ID1 resistor's; 0.27 V at 0.8 mA} 400 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RJP W=5.73 L=4.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1170 0 0 {name=l273 lab=vdd}
+C {devices/lab_pin.sym} 400 1230 0 0 {name=l274 lab=jsp}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l275 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RJN W=5.73 L=4.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1170 0 0 {name=l276 lab=vdd}
+C {devices/lab_pin.sym} 600 1230 0 0 {name=l277 lab=jsn}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l278 lab=vss}
+T {vbq decoupling: 0.8 pF to vdd, the line's noise common to both inputs} 800 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CJ model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=l279 lab=vbq}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=l280 lab=vdd}
