@@ -138,13 +138,19 @@ def test_friis_pad_then_amplifier_and_back():
 
 
 def test_mixer_factor_dsb():
-    g = 10.0
-    s = 2 * g * g * hm.K_BOLTZMANN * hm.T0_KELVIN * 100.0
-    assert hm.mixer_factor_dsb(s, g) == pytest.approx(1.0)
-    assert hm.mixer_factor_dsb(s, 2 * g) == pytest.approx(0.25)
+    # a noiseless stage adds nothing: F = 1, 0 dB, whatever its gain
+    assert hm.mixer_factor_dsb(0.0, 10.0) == 0.0
+    assert hm.nf_db(1.0 + hm.mixer_factor_dsb(0.0, 30.0)) == 0.0
+    # worked by hand: 1e-16 V^2/Hz at the output over a gain of 10 against both sidebands of a
+    # 100 ohm source at 290 K, 2 x 10^2 x 1.380649e-23 x 290 x 100 = 8.00776e-17 V^2/Hz
+    assert hm.mixer_factor_dsb(1e-16, 10.0) == pytest.approx(1.24879, rel=1e-4)
+    # twice the gain, a quarter of the factor; a factor of 1 is 3.01 dB
+    assert hm.mixer_factor_dsb(1e-16, 20.0) == pytest.approx(0.312197, rel=1e-4)
     assert hm.nf_db(2.0) == pytest.approx(3.0103, abs=1e-4)
     with pytest.raises(hm.ModelError):
         hm.nf_db(0.9)
+    with pytest.raises(hm.ModelError):
+        hm.mixer_factor_dsb(-1e-18, 10.0)
 
 
 # ---- worst band ------------------------------------------------------------------------------
@@ -215,15 +221,25 @@ def test_lna_tone_known_answer_and_missing_params(tmp_path):
 
 
 def test_a_failing_simulation_fails_the_bench(tmp_path, monkeypatch):
-    """A deck that ngspice can't run must raise, never give figures."""
-    (tmp_path / "header.spice").write_text("* empty header\n")
-    (tmp_path / "cells.spice").write_text("* empty netlist\n")
+    """A deck that ngspice can't run must raise, never give figures: the kit's init is there, so
+    ngspice runs the deck and fails on the deck itself (an unknown subcircuit)."""
+    kit = tmp_path / "kit"
+    init = kit / "sky130A/libs.tech/ngspice/spinit"
+    init.parent.mkdir(parents=True)
+    init.write_text("* init for the test\nset ngbehavior=hsa\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "header.spice").write_text("* empty header\n")
+    (run / "cells.spice").write_text("* empty netlist\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
     monkeypatch.setattr(bench, "DECKS", CASES)
     monkeypatch.setattr(bench, "LEVELS", ())
-    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-           "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
-    with pytest.raises(bench.BenchError):
+    env = {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(run / "header.spice"),
+           "SIGNOFF_NETLIST": str(run / "cells.spice")}
+    with pytest.raises(bench.BenchError, match="ngspice brokendeck"):
         bench.run_deck("brokendeck", "", env)
+    # ngspice ran: its log names the missing subcircuit
+    assert "no_such_cell" in (run / "brokendeck.log").read_text().lower()
 
 
 def test_the_bench_without_its_folder_exits_nonzero(monkeypatch, capsys):
