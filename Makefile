@@ -7,12 +7,14 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 GDS      := $(DRAWN:%=build/gds/%.gds)
+MERGED   := $(DRAWN:%=build/extracted/%_merged.spice)
 PYTHON   ?= python3
 RUN      ?= build/signoff/hunrx
 RECORDS  := doc/records
 MODEL    := $(RUN)/spec/model
 
-.PHONY: all netlist layout conv-tt test unit signoff clean plots p1db records
+.PHONY: all netlist layout extract conv-tt test unit signoff clean plots p1db records
+.DELETE_ON_ERROR:
 all: netlist conv-tt
 
 # ---- netlists: xschem in batch (HOME needs a .xschem folder; CI runs with an empty HOME) -------
@@ -32,14 +34,25 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 
+# ---- extraction: Magic's, a device a finger, then each device's fingers as one ---------------
+# signoff/CELL.toml names no `extracted`, so `signoff extract` there writes Magic's own netlist;
+# signoff/hunrx.toml simulates the merged ones
+extract: $(MERGED)
+
+$(DRAWN:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
+	signoff extract signoff/$*.toml $*
+
+build/extracted/%_merged.spice: build/extracted/%.spice layout/merge.py
+	$(PYTHON) layout/merge.py $< $@
+
 # ---- check ------------------------------------------------------------------------------------
-conv-tt: netlist layout
+conv-tt: netlist layout extract
 	signoff sim signoff/hunrx.toml conv --corner tt
 
 unit: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout extract
 	signoff run signoff/lna.toml
 	signoff run signoff/tank.toml
 	signoff run signoff/hunrx.toml
@@ -54,7 +67,7 @@ clean:
 # rows from adding 14 band edges and 4 samples at each power.  Exit 1 is expected: the top
 # powers miss the gain rows' 24 dB floor; doc/p1db.py fails on any run without figures.
 P1DB_VA := 0.004472,0.007953,0.01414,0.01998,0.02515,0.03552,0.04472,0.06317,0.07953,0.1123,0.1414
-p1db: netlist layout
+p1db: netlist layout extract
 	signoff sim signoff/hunrx.toml conv --corner tt --samples 0 --at band=0 --at edge=0 \
 	  --at va=$(P1DB_VA) -j 3 --out build/signoff/run9p1db || [ $$? -eq 1 ]
 	$(PYTHON) doc/p1db.py build/signoff/run9p1db $(RECORDS)/p1db.csv
