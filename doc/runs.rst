@@ -205,49 +205,44 @@ hunrx SIGNOFF OPEN (lna_nf_crossed alone, on the pending list; goal model_gain_e
 0.137 dB; both circuit faults caught, 484 s).  Over the 30-minute aim: conv's 75 runs, the
 model at five corners and the model fault's five.
 
-Merged fingers -- commit 3efeeb5 (the circuit of runs 7-14), ``make extract``, then ``signoff
-   sim CONFIG tune lnanoise fbloop --corner tt -j 2`` and ``signoff sim CONFIG conv --corner tt
-   --samples 0 --at band=0 --at edge=0 -j 1`` on two configurations: signoff/hunrx.toml (the LNA
-   and the tank from ``build/extracted/CELL_merged.spice``) and a copy of it in build/ without
-   its two ``extracted`` keys (Magic's netlist, a device a finger), both extracted, capacitance
-   only; the two conv runs side by side, twice, on a shared machine
+Merged fingers -- the circuit of runs 7-14, ``make extract`` (``layout/merge.py`` on Magic's
+   netlists), then ``signoff sim CONFIG tune lnanoise fbloop --corner tt,ss_hot_low -j 2
+   --samples 0`` and ``signoff sim CONFIG conv --corner tt --samples 0 --at band=0 --at edge=0
+   -j 1`` on two configurations: signoff/hunrx.toml (the LNA and the tank from
+   ``build/extracted/CELL_merged.spice``) and a copy of it in build/ without its two
+   ``extracted`` keys (Magic's netlist, a device a finger), both extracted, capacitance only
    ``layout/merge.py`` writes each set of parallel MOS fingers of Magic's netlist (same model,
-   gate, bulk, source/drain pair either way, L and finger width) as one device: W and nf the
-   fingers' sum and count, ad, as, pd and ps their sums; MIMs, resistors and wiring capacitors
-   as Magic wrote them.  lna: 116 devices to 45 (MOS 94 to 23, four of them merged dummies);
-   tank: 117 to 57 (MOS 75 to 15).  signoff matched both merged netlists to their schematics.
-   tune and lnanoise at tt, Magic's netlists against the merged ones:
+   gate, bulk, source/drain pair either way, L and finger width) as one device of a finger's W
+   and L, the junctions' mean a finger, and mult = m = the count; MIMs, resistors and wiring
+   capacitors as Magic wrote them.  lna: 116 devices to 45 (MOS 94 to 23, four of them merged
+   dummies); tank: 117 to 57 (MOS 75 to 15).  signoff matched both merged netlists to their
+   schematics.  tune at tt, Magic's netlists against the merged ones:
 
    ====  ========  ========  =======  =======
    code  peak GHz  peak GHz  S11 dB   S11 dB
          Magic     merged    Magic    merged
    ====  ========  ========  =======  =======
-   0     1.67460   1.67458   -9.3593  -9.3649
-   1     1.75299   1.75296   -9.3965  -9.4028
-   2     1.84604   1.84601   -9.4513  -9.4578
-   3     1.95844   1.95840   -9.4469  -9.4549
-   4     2.09687   2.09679   -8.8760  -8.8732
-   5     2.26247   2.26236   -8.8030  -8.8005
-   6     2.49076   2.49057   -8.6684  -8.6670
-   7     2.80079   2.80048   -8.3288  -8.3358
+   0     1.67460   1.67460   -9.3593  -9.3599
+   1     1.75299   1.75299   -9.3965  -9.3976
+   2     1.84604   1.84604   -9.4513  -9.4532
+   3     1.95844   1.95844   -9.4469  -9.4499
+   4     2.09687   2.09687   -8.8760  -8.8744
+   5     2.26247   2.26247   -8.8030  -8.8015
+   6     2.49076   2.49076   -8.6684  -8.6673
+   7     2.80079   2.80079   -8.3288  -8.3288
    ====  ========  ========  =======  =======
 
-   Every peak within 0.011 % and every S11 within 0.008 dB; the noise figure 3.5051 dB against
-   3.5236 dB, 0.0185 dB apart, over a 0.01 dB bar.  Also moved: the LNA's gain at the tank peak
-   in lnanoise (9.674 to 9.500, -1.8 %), fbloop's g_max and g_worst (0.4631 to 0.4570, 0.5113 to
-   0.5040) and conv's gain at tt, band 0 (33.093 to 33.018 dB; power 16.515 mW in both).  The
-   cause is the kit's body network: rbodymod = 1 with rbdb, rbsb, rbpb, rbps and rbpd of 50 ohm
-   an instance, which BSIM4 does not divide by nf, so one merged device of 36 fingers has 36
-   times the body resistance of Magic's 36 (the tank's switches carry most of it).  With those
-   five set to 50/nf in a copy of the kit's models (lnanoise's deck at tt alone), the merged
-   netlists gave Magic's input noise to the last digit printed and its peak gain within 0.001 %.
-   Written with m in place of nf (a finger's w, the junctions' means, mult = m = the count; a
-   netlist made aside, not the generator's), they gave tune's figures within 0.003 dB and
-   0.0001 %, the noise figure 3.5051 dB and conv's gain 33.092 dB.  At ss_hot_low, Magic's, the
-   merged and the m form gave lnanoise 4.5865, 4.6162 and 4.5864 dB and worst S11 -8.2599,
-   -8.2845 and -8.2599 dB.
-   ngspice analysis time of conv at tt (``rusage time``): Magic's netlists 167.2 and 166.1 s, the
-   merged 75.2 and 71.8 s (the m form 71.3 s beside the merged 70.8 s).  Not run: the whole
-   ``signoff run signoff/hunrx.toml``, conv's other corners, band edges and samples, the model
-   bench and startup, any mismatch samples but fbloop's own, fbloop with the m form, and any
-   bench but lnanoise and tune at ss_hot_low or the other corners.
+   Every peak to the digit printed and every S11 within 0.003 dB; lnanoise 3.5051 dB on both
+   (peak gain 9.6742 and 9.6747); fbloop g_min, g_max, g_worst 0.36681, 0.46311, 0.51130
+   (Magic's, run of this session's baseline) and 0.36682, 0.46313, 0.51131.  At ss_hot_low:
+   lnanoise 4.5865 and 4.5864 dB, S11 worst -8.2599 dB on both.  A first cut wrote the merged
+   devices with W and nf the fingers' sum and count: the noise figure read 3.5236 dB at tt
+   (0.0185 dB over) and conv's gain 33.018 dB for 33.093.  The kit's MOS models carry a body
+   network (rbodymod = 1, five 50 ohm resistors an instance) that BSIM4 does not divide by nf,
+   so one nf device of 36 fingers had 36 times the drawn fingers' body resistance; ngspice's m
+   multiplies the whole instance, the body network too.  The kit scales mismatch by
+   1/sqrt(l*w*mult): one draw for a merged device, of the whole device's width.
+   ngspice analysis time of conv at tt (``rusage time``): Magic's netlists 167.2 and 166.1 s,
+   merged 71.3 s (and 75.2, 71.8, 70.8 s for the nf form), runs side by side on a shared machine.
+   Not run: the whole ``signoff run signoff/hunrx.toml``, conv's other corners, band edges and
+   samples, the model bench and startup, fbloop's mismatch samples.

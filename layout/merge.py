@@ -116,19 +116,22 @@ def key(f: dict) -> tuple:
 
 
 def merge(fingers: list[dict]) -> dict:
-    """One device from parallel fingers, drain and source as the first finger has them."""
+    """One device from parallel fingers, drain and source as the first finger has them: a
+    finger's W and L, the junctions' mean a finger, and m = the count.  ngspice multiplies the
+    whole instance by m, the kit's body network (five fixed 50 ohm resistors an instance) too,
+    as the drawn fingers are in parallel; nf would keep one body network for all of them.  The
+    kit scales mismatch by 1/sqrt(l*w*mult): one draw for the device, as for its schematic."""
     first = fingers[0]
+    n = len(fingers)
     dev = {"name": first["name"], "d": first["d"], "g": first["g"], "s": first["s"],
-           "b": first["b"], "model": first["model"], "l": first["l"],
-           "w": 0.0, "nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+           "b": first["b"], "model": first["model"], "l": first["l"], "w": first["w"],
+           "m": n, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
     for f in fingers:
         same = f["d"] == first["d"]
-        dev["w"] += f["w"]
-        dev["nf"] += 1
-        dev["ad"] += f["ad"] if same else f["as"]
-        dev["as"] += f["as"] if same else f["ad"]
-        dev["pd"] += f["pd"] if same else f["ps"]
-        dev["ps"] += f["ps"] if same else f["pd"]
+        dev["ad"] += (f["ad"] if same else f["as"]) / n
+        dev["as"] += (f["as"] if same else f["ad"]) / n
+        dev["pd"] += (f["pd"] if same else f["ps"]) / n
+        dev["ps"] += (f["ps"] if same else f["pd"]) / n
     return dev
 
 
@@ -137,10 +140,11 @@ def num(v: float) -> str:
 
 
 def device_line(dev: dict) -> str:
-    """As the schematic writes a MOS: L, W (all fingers), nf, then the junctions' sums."""
+    """A finger's L and W, its mean junctions, and the count as mult (the kit's mismatch) and
+    m (ngspice's multiplier)."""
     return (f"{dev['name']} {dev['d']} {dev['g']} {dev['s']} {dev['b']} {dev['model']} "
-            f"L={num(dev['l'])} W={num(dev['w'])} nf={dev['nf']} ad={num(dev['ad'])} "
-            f"as={num(dev['as'])} pd={num(dev['pd'])} ps={num(dev['ps'])}")
+            f"L={num(dev['l'])} W={num(dev['w'])} ad={num(dev['ad'])} as={num(dev['as'])} "
+            f"pd={num(dev['pd'])} ps={num(dev['ps'])} mult={dev['m']} m={dev['m']}")
 
 
 def merged_text(path: Path) -> tuple[str, dict]:

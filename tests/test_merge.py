@@ -34,11 +34,12 @@ def devices(text):
 
 
 def junctions(dev):
-    """Area and perimeter on each net, whichever way drain and source are written."""
+    """Area and perimeter on each net over the device's m copies, whichever way drain and
+    source are written."""
     nets = {}
     for node, a, p in ((dev["d"], "ad", "pd"), (dev["s"], "as", "ps")):
         area, perim = nets.get(node, (0.0, 0.0))
-        nets[node] = (area + dev[a], perim + dev[p])
+        nets[node] = (area + dev["m"] * dev[a], perim + dev["m"] * dev[p])
     return nets
 
 
@@ -51,22 +52,23 @@ def run(case, tmp_path):
 
 # ---- known answers ----------------------------------------------------------------------------
 def test_pair():
-    # two fingers of W 10: one device of W 20, nf 2, junctions summed (a factor of 2 shows)
+    # two fingers of W 10: one device of W 10 and m 2, the junctions' mean a finger (their sums
+    # over m: a factor of 2 shows)
     text, _ = merge.merged_text(CASES / "pair.spice")
     devs = devices(text)
     assert list(devs) == ["X0"]
     x = devs["X0"]
     assert (x["d"], x["g"], x["s"], x["b"]) == ("d", "g", "s", "vss")
     assert x["model"] == "sky130_fd_pr__nfet_01v8"
-    assert x["w"] == 20 and x["nf"] == 2 and x["l"] == 0.15
-    assert math.isclose(x["ad"], 3.3) and math.isclose(x["as"], 4.75)
-    assert math.isclose(x["pd"], 20.66) and math.isclose(x["ps"], 30.95)
+    assert x["w"] == 10 and x["m"] == 2 and x["mult"] == 2 and x["l"] == 0.15
+    assert math.isclose(2 * x["ad"], 3.3) and math.isclose(2 * x["as"], 4.75)
+    assert math.isclose(2 * x["pd"], 20.66) and math.isclose(2 * x["ps"], 30.95)
 
 
 def test_pair_written_as_schematic(tmp_path):
     text, out = run("pair.spice", tmp_path)
-    assert ("X0 d g s vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2 ad=3.3 as=4.75 pd=20.66 "
-            "ps=30.95") in text.splitlines()
+    assert ("X0 d g s vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 ad=1.65 as=2.375 pd=10.33 "
+            "ps=15.475 mult=2 m=2") in text.splitlines()
     assert "MOS 2 fingers -> 1 devices" in out
 
 
@@ -75,7 +77,7 @@ def test_swapped():
     x = devices(merge.merged_text(CASES / "swapped.spice")[0])
     assert len(x) == 1
     dev = next(iter(x.values()))
-    assert dev["w"] == 20 and dev["nf"] == 2
+    assert dev["w"] == 10 and dev["m"] == 2
     nets = junctions(dev)
     assert math.isclose(nets["d"][0], 1.65 + 2.2) and math.isclose(nets["d"][1], 10.33 + 14.4)
     assert math.isclose(nets["s"][0], 3.1 + 1.65) and math.isclose(nets["s"][1], 20.62 + 10.33)
@@ -85,7 +87,7 @@ def test_apart():
     # other L, gate, bulk, model, width or source net: seven fingers, seven devices
     devs = devices(merge.merged_text(CASES / "apart.spice")[0])
     assert len(devs) == 7
-    assert all(d["nf"] == 1 for d in devs.values())
+    assert all(d["m"] == 1 for d in devs.values())
     assert sorted(d["l"] for d in devs.values()) == [0.15] * 6 + [0.18]
     assert {d["g"] for d in devs.values()} == {"g", "g2"}
 
@@ -104,7 +106,7 @@ def test_unequal_either_order(order, tmp_path):
     devs = devices(merge.merged_text(case)[0])
     assert len(devs) == 1
     dev = next(iter(devs.values()))
-    assert math.isclose(dev["w"], 33) and dev["nf"] == 4
+    assert math.isclose(dev["w"], 8.25) and dev["m"] == 4
     nets = junctions(dev)
     assert math.isclose(nets["a"][0], 1.36125 + 1.36125 + 0.7 + 0.3)
     assert math.isclose(nets["a"][1], 8.58 + 8.58 + 4.1 + 1.9)
@@ -125,8 +127,8 @@ def test_mixed(tmp_path):
     assert [l for l in lines if l in kept] == kept
     devs = devices(text)
     assert sorted(devs) == ["X1", "X4"]
-    assert devs["X1"]["nf"] == 3 and devs["X1"]["w"] == 30
-    assert devs["X4"]["nf"] == 2 and devs["X4"]["w"] == 5
+    assert devs["X1"]["m"] == 3 and devs["X1"]["w"] == 10
+    assert devs["X4"]["m"] == 2 and devs["X4"]["w"] == 2.5
     assert math.isclose(sum(a for a, _ in junctions(devs["X1"]).values()),
                         1.65 + 1.65 + 3.1 + 1.65 + 1.65 + 3.1)
     assert "MOS 5 fingers -> 2 devices, devices 10 -> 7, 2 wiring capacitors" in out
@@ -138,7 +140,7 @@ def test_mixed(tmp_path):
     ("truncated.spice", "no .ends"),
     ("garbled.spice", "w = 1O is not a number"),
     ("nojunction.spice", "X0 has no as, ps"),
-    ("merged.spice", "parameter nf is not a finger's"),
+    ("merged.spice", "parameter mult is not a finger's"),
 ])
 def test_refused(case, message, tmp_path):
     out = tmp_path / "out.spice"

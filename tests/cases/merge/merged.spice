@@ -1,4 +1,4 @@
 * merged, extracted by the project
 .subckt merged d g s vss
-X0 d g s vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2 ad=3.3 as=4.75 pd=20.66 ps=30.95
+X0 d g s vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 ad=1.65 as=2.375 pd=10.33 ps=15.475 mult=2 m=2
 .ends merged
