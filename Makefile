@@ -13,7 +13,7 @@ RUN      ?= build/signoff/hunrx
 RECORDS  := doc/records
 MODEL    := $(RUN)/spec/model
 
-.PHONY: all netlist layout extract conv-tt test unit signoff clean plots p1db records
+.PHONY: all netlist layout extract conv-tt test unit signoff clean plots p1db records gateres
 .DELETE_ON_ERROR:
 all: netlist conv-tt
 
@@ -84,6 +84,11 @@ records:
 	  sed '1s|in [^,]*/spec/model|in $(MODEL)|' $(MODEL)/$$c/model_nf.csv > $(RECORDS)/nf_$$c.csv && \
 	  sed '1s|in [^,]*/spec/model|in $(MODEL)|' $(MODEL)/$$c/model_bands.csv \
 	    > $(RECORDS)/bands_$$c.csv || exit 1; done
+
+# lnanoise at ss_hot and ss_hot_low with the gate networks counted in layout/lna.tcl in series
+# with each gate of the LNA's schematic, against the schematic alone (the tank extracted)
+gateres: netlist layout extract
+	$(PYTHON) benches/gateres.py build/gateres $(RECORDS)/gateres.csv
 
 # the datasheet's PNGs (doc/plots.py needs matplotlib) and the layouts' ($PYTHON_EXE has klayout)
 plots: layout
