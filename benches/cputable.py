@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------------------------
 # python3 benches/cputable.py CONFIG RUNDIR [--rst] [--sim]: the ngspice analysis time that every deck
 # prints through `rusage time` ("Total analysis time"), summed per bench and corner over the
-# run folders signoff left in RUNDIR (spec/BENCH/RUN and faults/FAULT/spec/BENCH/RUN), and the
+# run folders signoff left in RUNDIR (spec/BENCH/RUN and faults/FAULT/run/spec/BENCH/RUN), and the
 # wall seconds of each check from RUNDIR/report.json (--sim: a `signoff sim` folder, which has
 # no report).
 from __future__ import annotations
@@ -83,8 +83,8 @@ def table(config: Path, rundir: Path) -> dict[tuple[str, str, str], tuple[int, f
     """(fault or '', bench, corner) -> (runs, seconds)."""
     names = corners(config)
     spec_dirs = [("", rundir / "spec")]
-    spec_dirs += [(f.name, f / "spec") for f in sorted((rundir / "faults").glob("*"))
-                  if (f / "spec").is_dir()]
+    spec_dirs += [(f.name, f / "run/spec") for f in sorted((rundir / "faults").glob("*"))
+                  if (f / "run/spec").is_dir()]
     out: dict[tuple[str, str, str], list] = defaultdict(lambda: [0, 0.0])
     for fault, spec in spec_dirs:
         if not spec.is_dir():

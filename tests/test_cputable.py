@@ -68,7 +68,7 @@ def test_known_sums_per_bench_and_corner(tmp_path, cfg):
     make_run(run, "spec/model/ss_hot", {"ports.log": ngspice_log("20"),
                                         "mixtone.log": ngspice_log("5"),
                                         "command.log": "ngspice ports: exit 0\n"})
-    make_run(run, "faults/tia_rf_width/spec/model/tt", {"ports.log": ngspice_log("30")})
+    make_run(run, "faults/tia_rf_width/run/spec/model/tt", {"ports.log": ngspice_log("30")})
     rows = cputable.table(cfg, run)
     assert rows[("", "conv", "tt")] == (2, pytest.approx(150.5))
     assert rows[("", "conv", "ss_hot_low")] == (1, pytest.approx(70.0))
