@@ -23,45 +23,45 @@ C {devices/ipin.sym} -400 -80 0 0 {name=p11 lab=en}
 C {devices/iopin.sym} -400 -50 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -400 -20 0 0 {name=p13 lab=vss}
 
-T {M1: four segments a side, W 30 each (12 fingers of 2.5 um, gate fed from both ends:
+T {M1: four segments a side, W 30 each (15 fingers of 2.0 um fed from both ends: under 2 ohm a side,
 the hand count in layout/lna.tcl); 120 um a side: more width costs S11 at code 7
 (the doubled Cgs) and gives no noise figure back; L 0.15} 0 -290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1P0 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1P0 W=30 L=0.15 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l201 lab=gp}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l202 lab=dp0}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l203 lab=rfp}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l204 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1N0 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1N0 W=30 L=0.15 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l205 lab=gn}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l206 lab=dn0}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l207 lab=rfn}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l208 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M1P1 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M1P1 W=30 L=0.15 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l209 lab=gp}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l210 lab=dp1}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l211 lab=rfp}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l212 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M1N1 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M1N1 W=30 L=0.15 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l213 lab=gn}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l214 lab=dn1}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l215 lab=rfn}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l216 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M1P2 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M1P2 W=30 L=0.15 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l217 lab=gp}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l218 lab=dp2}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l219 lab=rfp}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M1N2 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M1N2 W=30 L=0.15 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l221 lab=gn}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l222 lab=dn2}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l223 lab=rfn}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l224 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M1P3 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M1P3 W=30 L=0.15 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l225 lab=gp}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l226 lab=dp3}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l227 lab=rfp}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l228 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M1N3 W=30 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M1N3 W=30 L=0.15 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l229 lab=gn}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l230 lab=dn3}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l231 lab=rfn}
