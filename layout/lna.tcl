@@ -5,23 +5,26 @@
 # ---- floor plan (um; x0 is the mirror axis) --------------------------------------------------
 set x0        92.0    ;# mirror axis
 set cellw    184.0    ;# cell width
-set cellh    183.0    ;# cell height
-set y_m1     151.0    ;# M1 row centre
-set y_m2     167.0    ;# M2 (cascode) row centre
-set y_bus    139.0    ;# RF input buses
-set y_mp     128.0    ;# MP pair row centre
-set y_rd     114.5    ;# ID1 resistor row centre
-set y_mi     100.0    ;# ID1 switch row centre
-set y_cc0     48.7    ;# CCC lower unit row centre
-set y_cc1     75.3    ;# CCC upper unit row centre
+set cellh    184.5    ;# cell height
+set y_cc0    116.7    ;# CCC lower unit row centre
+set y_cc1    143.3    ;# CCC upper unit row centre
+set y_at     156.0    ;# top edge of the CCC bottom plates
+set y_m1     164.5    ;# M1 row centre, 8.5 over the CCC plates
+set y_m2     169.9    ;# M2 (cascode) row centre
+set y_mj      91.0    ;# injector row centre
+set y_mp      77.5    ;# MP pair row centre
+set y_rd      62.5    ;# ID1 resistor row centre
+set y_mi      48.0    ;# ID1 switch row centre
 
 # ---- devices ---------------------------------------------------------------------------------
 #             type                 w      l      nf   (w is the finger width)
-set D(m1)   {nfet_01v8           10.0   0.15    6}   ;# M1: two units a side, W 120 nf 12
-set D(m1d)  {nfet_01v8           10.0   0.15    2}   ;# M1 row dummies
-set D(m2)   {nfet_01v8_lvt       10.0   0.15    4}   ;# M2: two units a side, W 80 nf 8
-set D(m2d)  {nfet_01v8_lvt       10.0   0.15    2}   ;# M2 row dummies
+set D(m1)   {nfet_01v8            2.0   0.15   15}   ;# M1: four segments a side, W 30 each
+set D(m1d)  {nfet_01v8            2.0   0.15    2}   ;# M1 row dummies
+set D(m2)   {nfet_01v8_lvt        2.5   0.15    8}   ;# M2: four segments a side, W 20 each
+set D(m2d)  {nfet_01v8_lvt        2.5   0.15    2}   ;# M2 row dummies
 set D(mp)   {pfet_01v8            2.5   0.25    2}   ;# MP: two units a side, W 10 nf 4
+set D(mj)   {pfet_01v8            2.5   0.5    20}   ;# injectors, W 50
+set D(mjd)  {pfet_01v8            2.5   0.5     2}   ;# injector row dummies
 set D(mi)   {nfet_01v8           10.0   0.15    2}   ;# ID1 switch: two units a side, W 40 nf 4
 set D(mt)   {pfet_01v8            8.0   1.0     1}   ;# CMFB tail
 set D(ma)   {pfet_01v8_lvt        2.0   1.0     1}   ;# CMFB pair: two units a side, W 4
@@ -33,7 +36,8 @@ set D(mi1n) {nfet_01v8            1.0   0.15    1}
 set D(mi2p) {pfet_01v8            4.0   0.15    1}
 set D(mi2n) {nfet_01v8            2.0   0.15    1}
 #             type                 w      l
-set R(rd)   {res_high_po_5p73    10.0   4.9 }       ;# ID1 resistor (and its dummies)
+set R(rd)   {res_high_po_5p73    10.0   4.0 }       ;# ID1 resistor (and its dummies)
+set R(rj)   {res_high_po_5p73     5.73  4.7 }       ;# injector degeneration
 set R(rg)   {res_high_po_0p69     1.0   6.75}       ;# M1 gate feed
 set R(rmp)  {res_high_po_0p69     1.0  54.0 }       ;# MP gate bias
 set R(rs)   {res_high_po_0p69     1.0  27.0 }       ;# CMFB sense
@@ -42,13 +46,13 @@ set C(ccc)  {25.0   25.0}                           ;# cross-coupling caps, four
 set C(cmp)  {16.0   16.0}                           ;# MP gate coupling
 set C(cc)   {25.0   25.0}                           ;# CMFB Miller
 set C(cd)   {22.0   22.0}                           ;# cascode-gate decoupling
+set C(cj)   {20.0   20.0}                           ;# injector gate decoupling
 
 # ---- wiring ----------------------------------------------------------------------------------
-set w_rf       3.0    ;# RF and tank wires (metal4)
+set w_rf       2.0    ;# RF lines (metal4, metal5)
 set ugap       0.6    ;# gap between units in a row
-set ugap_c     1.5    ;# wider in the core rows, where the p and n sides face each other
 set ring_w     0.5    ;# tap ring width
-
+set nrow       3      ;# licon rows on each gate bar
 # ---- helpers ---------------------------------------------------------------------------------
 # um to Magic's internal unit (5 nm)
 proc u {v} { expr {int(round($v * 200.0))} }
@@ -68,7 +72,8 @@ proc vw {layer x ya yb w} { rect $layer [expr {$x-$w/2.0}] $ya [expr {$x+$w/2.0}
 #              cut     cut   pad(m)  pad(m+1)
 array set VIA {1 {via1  0.30  0.50  0.50}
                2 {via2  0.32  0.50  0.60}
-               3 {via3  0.38  0.60  0.60}}
+               3 {via3  0.38  0.60  0.60}
+               4 {via4  1.18  1.18  1.60}}
 proc via {m x y {w 0} {h 0}} {
     global VIA
     lassign $VIA($m) cut c p0 p1
@@ -189,6 +194,13 @@ proc row {cx cy specs {gap ""}} {
     }
     return $units
 }
+# one unit centred at cx (for rows with uneven gaps)
+proc unit {name spec cx cy nets {flip 0}} {
+    mos $name $spec $cx $cy
+    set un [mkunit $name $spec $cx $cy $nets $flip]
+    if {[lindex $nets 0] eq "dummy"} { dummy $un }
+    return $un
+}
 # dummy: one sheet of metal1 over stripes and pads shorts gate, source and drain
 proc dummy {un} {
     dict with un {
@@ -245,8 +257,49 @@ proc gstrap {units net side ya yb xa xb} {
     }
 }
 
-# Below L 0.26 the kit contacts each finger at one end only; a poly bar across the finger ends
-# (clear of the diffusion) feeds every finger from both ends, a quarter of the gate resistance.
+# Below L 0.26 the kit contacts each finger at one end only, the pads alternating.  A poly bar
+# across the finger ends (0.075 from the diffusion) feeds every finger from both ends; nrow rows
+# of licons at 0.34 and mcons at 0.36 over each finger, li and metal1 over the bar, and a strip
+# of via1 for the strap above (v1).  gpc is the kit's licon centre from the channel edge.
+proc gbar {un side {v1 1}} {
+    global nrow
+    set sg [expr {$side eq "top" ? 1 : -1}]
+    set nf [dict get $un nf]
+    set p  [dict get $un p]
+    set hx [expr {max(0.165, [dict get $un l] / 2.0)}]
+    set gpc [expr {[string match p* [dict get $un type]] ? 0.32 : 0.275}]
+    set e  [expr {[dict get $un cy] + $sg * [dict get $un h]}]
+    set xa [expr {[dict get $un cx] - ($nf-1)/2.0 * $p}]
+    set xb [expr {[dict get $un cx] + ($nf-1)/2.0 * $p}]
+    set tp [expr {$gpc + ($nrow-1) * 0.34 + 0.165}]
+    set tl [expr {$gpc + ($nrow-1) * 0.36 + 0.085}]
+    set tm [expr {$tl + 0.06}]
+    rect poly   [expr {$xa-$hx}] [expr {$e+$sg*0.075}] [expr {$xb+$hx}] [expr {$e+$sg*$tp}]
+    rect locali [expr {$xa-$hx}] [expr {$e+$sg*($gpc-0.085)}] [expr {$xb+$hx}] [expr {$e+$sg*$tl}]
+    rect metal1 [expr {$xa-0.145}] [expr {$e+$sg*($gpc-0.115)}] [expr {$xb+0.145}] \
+        [expr {$e+$sg*$tm}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {$xa + $k * $p}]
+        for {set r 0} {$r < $nrow} {incr r} {
+            crect pc   $x [expr {$e+$sg*($gpc+$r*0.34)}] 0.17 0.17
+            crect mcon $x [expr {$e+$sg*($gpc+$r*0.36)}] 0.17 0.17
+        }
+    }
+    if {!$v1} return
+    set ym [expr {$e + $sg*($gpc - 0.115 + $tm)/2.0}]
+    set hv [expr {$tm - $gpc + 0.115 - 0.38}]
+    rect via1 [expr {$xa-0.1}] [expr {$ym-$hv/2.0}] [expr {$xb+0.1}] [expr {$ym+$hv/2.0}]
+}
+# outer edges of a gate bar's metal1 (for the strap over it)
+proc gbar_y {un side} {
+    global nrow
+    set sg [expr {$side eq "top" ? 1 : -1}]
+    set gpc [expr {[string match p* [dict get $un type]] ? 0.32 : 0.275}]
+    set e  [expr {[dict get $un cy] + $sg * [dict get $un h]}]
+    list [expr {$e + $sg*($gpc-0.115)}] [expr {$e + $sg*($gpc+($nrow-1)*0.36+0.145)}]
+}
+
+# the ID1 switches: a plain poly bar across the finger ends, both ends fed
 proc pbar {un side} {
     set sg [expr {$side eq "top" ? 1 : -1}]
     set nf [dict get $un nf]
@@ -299,6 +352,8 @@ proc pin {name layer x y} {
 }
 
 # ---- start -----------------------------------------------------------------------------------
+
+# ---- start -----------------------------------------------------------------------------------
 tech unlock *
 units internal
 snap internal
@@ -306,104 +361,165 @@ drc off
 cellname rename (UNNAMED) lna
 load lna
 
-# ---- core: M1 and M2 rows, interleaved A B B A (A = p side) ----------------------------------
-#             offset from the axis
-set xt_sp     12.0    ;# rfp/rfn spines (metal4)
-set xt_g      14.5    ;# gn/gp verticals (metal3) down to the CCCs
-set xt_d       1.5    ;# dp/dn verticals (metal3) from M1 up to M2
-set xt_vc     11.0    ;# vcas vertical (metal3)
-set xt_o       4.5    ;# tank wires (metal4)
+# ---- CCCs: four columns of two units, gp gn gn gp; no metal under them ---------------------
+# Outer columns CCN (top plate rfn, bottom plate gp) under the P pairs of M1, inner columns CCP
+# (rfp, gn) under the N pairs: each gate takes its CCC straight up.  Strips face out; each
+# column's top plates join between its rows and carry its RF net across the array.
+set cc_ax      6.0    ;# gap between the inner columns at the axis
+set cc_sp      1.2    ;# gap between the columns of one side
+set cc_m3     13.43   ;# unit half size, metal3 bottom plate (x)
+set cc_m3y    12.7    ;# unit half size, metal3 bottom plate (y)
+set cc_tp     12.305  ;# top plate edge from the unit centre (y)
+set xt_cci [expr {$cc_ax/2.0 + $cc_m3}]
+set xt_cco [expr {$xt_cci + 2*$cc_m3 + $cc_sp}]
+foreach sg {-1 1} s {l r} {
+    foreach xt [list $xt_cci $xt_cco] tag {p n} {
+        set xc [expr {$x0 + $sg*$xt}]
+        foreach y [list $y_cc0 $y_cc1] r {0 1} { mim cc$tag$s$r $C(ccc) $xc $y [expr {$sg < 0}] }
+        rect metal4 [expr {$xc-4.0}] [expr {$y_cc0+$cc_tp}] [expr {$xc+4.0}] [expr {$y_cc1-$cc_tp}]
+    }
+    set xo [expr {$x0 + $sg*$xt_cco}]
+    rect metal3 [expr {$xo-$cc_m3}] [expr {$y_cc0-$cc_m3y}] [expr {$xo+$cc_m3}] \
+        [expr {$y_cc1+$cc_m3y}]
+}
+rect metal3 [expr {$x0-$xt_cci-$cc_m3}] [expr {$y_cc0-$cc_m3y}] [expr {$x0+$xt_cci+$cc_m3}] \
+    [expr {$y_cc1+$cc_m3y}]
 
-set m1 [row $x0 $y_m1 [list \
-    [list m1d0 $D(m1d) {dummy vss}] \
-    [list m1a0 $D(m1)  {gp rfp dp}] \
-    [list m1b0 $D(m1)  {gn rfn dn}] \
-    [list m1b1 $D(m1)  {gn rfn dn}] \
-    [list m1a1 $D(m1)  {gp rfp dp}] \
-    [list m1d1 $D(m1d) {dummy vss}]] $ugap_c]
-set m2 [row $x0 $y_m2 [list \
-    [list m2d0 $D(m2d) {dummy vss}] \
-    [list m2a0 $D(m2)  {vcas dp outp}] \
-    [list m2b0 $D(m2)  {vcas dn outn}] \
-    [list m2b1 $D(m2)  {vcas dn outn}] \
-    [list m2a1 $D(m2)  {vcas dp outp}] \
-    [list m2d1 $D(m2d) {dummy vss}]] $ugap_c]
+# ---- RF lines: rfp on metal4, rfn on metal5, above and below the array -----------------------
+set y_fp     [expr {$y_at + 1.5}]    ;# rfp over the array, from its pin
+set y_fn     [expr {$y_at + 4.0}]    ;# rfn over the array, from its pin
+set y_lp     100.3    ;# rfp under the array
+set y_ln      97.8    ;# rfn under the array
+set y_gpj    102.0    ;# gp halves joined under the array (metal2)
+hw metal4 $y_fp 0.0 [expr {$x0+49.0}] $w_rf
+hw metal5 $y_fn [expr {$x0-49.0}] $cellw $w_rf
+hw metal4 $y_lp [expr {$x0-45.5}] [expr {$x0+45.5}] $w_rf
+hw metal5 $y_ln [expr {$x0-45.5}] [expr {$x0+45.5}] $w_rf
+foreach sg {-1 1} {
+    set xi [expr {$x0 + $sg*$xt_cci}]
+    set xo [expr {$x0 + $sg*$xt_cco}]
+    rect metal4 [expr {$xi-4.0}] [expr {$y_cc1+$cc_tp-0.5}] [expr {$xi+4.0}] [expr {$y_fp+0.5}]
+    rect metal4 [expr {$xi-4.0}] [expr {$y_lp-0.5}] [expr {$xi+4.0}] [expr {$y_cc0-$cc_tp+0.5}]
+    foreach d {-1.5 1.5} { via 4 [expr {$xo+$d}] [expr {($y_cc0+$y_cc1)/2.0}] }
+    vw metal5 $xo [expr {$y_ln-1.0}] [expr {$y_fn+1.0}] 4.4
+    vw metal3 $xo [expr {$y_gpj-0.3}] [expr {$y_cc0-$cc_m3y+0.3}] 1.0
+    via 2 $xo $y_gpj 0.5 0.32
+}
+hw metal2 $y_gpj [expr {$x0-$xt_cco}] [expr {$x0+$xt_cco}] 0.4
 
-set l1 [expr {[uleft [lindex $m1 1]] - 0.2}]
-set r1 [expr {[uright [lindex $m1 end-1]] + 0.2}]
-set l2 [expr {[uleft [lindex $m2 1]] - 0.2}]
-set r2 [expr {[uright [lindex $m2 end-1]] + 0.2}]
-#            net    from   to (from the row centre)
-# strap order keeps the p and n nets apart but for one wide gap
-foreach {n a b xa xb} [list \
-    dp    3.5  4.7  $l1 $r1 \
-    rfp   1.2  2.4  [expr {$x0-$xt_sp-1.5}] $r1 \
-    rfn  -2.4 -1.2  $l1 [expr {$x0+$xt_sp+1.5}] \
-    dn   -4.7 -3.5  $l1 $r1] {
-    sdstrap $m1 $n [expr {$y_m1+$a}] [expr {$y_m1+$b}] $xa $xb
+# ---- core: M1 and M2 in pairs over the CCC columns, P P N N | N N P P ------------------------
+# Each M1 segment has its M2 straight above it, left-aligned, and beside that M2 the slot of a
+# steering cascode on the same dpK.  Per pair, three metal3 links take the gate from the CCC
+# plate to the bottom and top straps; each M2 segment's gate goes up on its own riser to its
+# own track, the tracks meet vcas at the axis.
+#             from the pair centre
+set dx_a       5.445  ;# M1 segments
+set dx_d      10.415  ;# dummies, M2 gate risers
+set dx_l      12.39   ;# gate links (metal3)
+set dx_2       7.125  ;# M2 segments, dpK risers
+set dx_o       6.0    ;# M2 drain risers (metal4)
+set dx_s       3.5    ;# M1 source risers (metal4)
+set y_tk [expr {$y_m2 + 4.0}]   ;# lowest vcas track (metal2), 0.8 apart
+set y_on [expr {$y_m2 + 8.8}]   ;# outn (metal4, to metal5 for the flank)
+set y_op [expr {$cellh - 0.8}]  ;# outp (metal5)
+set xt_fl     60.4    ;# outp/outn down the flanks to the CMP top plates (metal3)
+#            centre                    side segments tracks
+set pairs [list \
+    [expr {$x0-$xt_cco}] p {0 1} {3 2} \
+    [expr {$x0-$xt_cci}] n {0 1} {1 0} \
+    [expr {$x0+$xt_cci}] n {2 3} {0 1} \
+    [expr {$x0+$xt_cco}] p {2 3} {2 3}]
+set nd 0
+foreach {cx tag ks trk} $pairs {
+    foreach sg {-1 1} k $ks t $trk {
+        # M1 segment, its M2, their straps and the dpK riser
+        set xa [expr {$cx + $sg*$dx_a}]
+        set x2 [expr {$cx + $sg*$dx_2}]
+        set xd [expr {$cx + $sg*$dx_d}]
+        set u1 [unit m1$tag$k $D(m1) $xa $y_m1 [list g$tag rf$tag d$tag$k] [expr {$sg > 0}]]
+        set u2 [unit m2$tag$k $D(m2) $x2 $y_m2 [list vcas d$tag$k out$tag] 1]
+        unit m1d$nd $D(m1d) $xd $y_m1 {dummy vss}
+        unit m2d$nd $D(m2d) $xd $y_m2 {dummy vss}
+        incr nd
+        foreach side {top bottom} { gbar $u1 $side; gbar $u2 $side }
+        set l1 [expr {[uleft $u1]-0.2}]
+        set r1 [expr {[uright $u1]+0.2}]
+        set l2 [expr {[uleft $u2]-0.2}]
+        set r2 [expr {[uright $u2]+0.2}]
+        sdstrap [list $u1] d$tag$k [expr {$y_m1+0.15}] [expr {$y_m1+0.85}] $l1 $r1
+        sdstrap [list $u1] rf$tag  [expr {$y_m1-0.85}] [expr {$y_m1-0.15}] $l1 $r1
+        sdstrap [list $u2] d$tag$k [expr {$y_m2-1.0}]  [expr {$y_m2-0.15}] $l2 $r2
+        sdstrap [list $u2] out$tag [expr {$y_m2+0.15}] [expr {$y_m2+1.0}]  $l2 $r2
+        via 2 $x2 [expr {$y_m1+0.5}] 0.4 0.32
+        via 2 $x2 [expr {$y_m2-0.575}] 0.4 0.32
+        vw metal3 $x2 [expr {$y_m1+0.2}] [expr {$y_m2-0.275}] 0.6
+        # M1 source down to its RF line
+        set xs [expr {$cx + $sg*$dx_s}]
+        stack $xs [expr {$y_m1-0.5}] 2 4 1.0 0.32
+        if {$tag eq "p"} {
+            vw metal4 $xs [expr {$y_fp-0.5}] [expr {$y_m1-0.2}] 1.0
+        } else {
+            vw metal4 $xs $y_fn [expr {$y_m1-0.2}] 1.0
+            via 4 $xs $y_fn
+        }
+        # M2 gate: bottom and top straps, riser to its own track
+        set ga [expr {min($xd-0.4, $l2)}]
+        set gb [expr {max($xd+0.4, $r2)}]
+        rect metal2 $ga [expr {$y_m2-2.45}] $gb [expr {$y_m2-1.35}]
+        rect metal2 $ga [expr {$y_m2+1.35}] $gb [expr {$y_m2+2.45}]
+        set yt [expr {$y_tk + 0.8*$t}]
+        foreach y [list [expr {$y_m2-1.9}] [expr {$y_m2+1.9}] $yt] { via 2 $xd $y 0.4 0.32 }
+        vw metal3 $xd [expr {$y_m2-2.2}] [expr {$yt+0.3}] 0.6
+        hw metal2 $yt $xd [expr {$x0 + ($cx < $x0 ? -0.35 : 0.35)}] 0.5
+        via 2 [expr {$x0 + ($cx < $x0 ? -0.6 : 0.6)}] $yt 0.32 0.32
+        # M2 drain up to its output line
+        set xo [expr {$cx + $sg*$dx_o}]
+        stack $xo [expr {$y_m2+0.575}] 2 4 0.4 0.32
+        if {$tag eq "n"} {
+            vw metal4 $xo [expr {$y_m2+0.3}] [expr {$y_on+0.8}] 1.0
+        } else {
+            vw metal4 $xo [expr {$y_m2+0.3}] [expr {$y_op+0.59}] 1.0
+            via 4 $xo $y_op
+        }
+        # dummies to the ring
+        vw metal1 $xd [expr {$y_at+5.4}] $y_m1 0.5
+        vw metal1 $xd $y_m2 [expr {$y_m2+3.4}] 0.5
+    }
+    # M1 gate straps (metal2) over the bars, three links down to the CCC plate
+    foreach ya [list [expr {$y_m1-2.2}] [expr {$y_m1+1.1}]] {
+        rect metal2 [expr {$cx-$dx_l-0.69}] $ya [expr {$cx+$dx_l+0.69}] [expr {$ya+1.1}]
+        foreach x [list [expr {$cx-$dx_l}] $cx [expr {$cx+$dx_l}]] {
+            via 2 $x [expr {$ya+0.55}] 1.2 0.7
+        }
+    }
+    foreach x [list [expr {$cx-$dx_l}] $cx [expr {$cx+$dx_l}]] {
+        vw metal3 $x [expr {$y_at-0.5}] [expr {$y_m1+2.2}] 1.5
+    }
 }
-foreach {n side a b xa xb} [list \
-    gp top     5.9  6.4  $l1 [expr {$x0+$xt_g+0.5}] \
-    gn top     7.2  7.7  [expr {$x0-$xt_g-0.5}] $r1 \
-    gp bottom -6.4 -5.9  $l1 [expr {$x0+$xt_g+0.5}] \
-    gn bottom -7.7 -7.2  [expr {$x0-$xt_g-0.5}] $r1] {
-    gstrap $m1 $n $side [expr {$y_m1+$a}] [expr {$y_m1+$b}] $xa $xb
+ring p [expr {$x0-58.5}] [expr {$y_at+5.4}] [expr {$x0+58.5}] [expr {$y_m2+3.4}]
+# vcas: the tracks meet here, fed from the en buffer on the highest one
+vw metal3 $x0 [expr {$y_tk-0.4}] [expr {$y_tk+3.6}] 1.8
+via 2 [expr {$x0+0.6}] [expr {$y_tk+3.2}] 0.32 0.32
+hw metal2 [expr {$y_tk+3.2}] [expr {$x0+0.35}] 151.4 0.5
+# outputs: outn on metal4 (to metal5 for its flank), outp on metal5, pins at the top edge
+rect metal4 [expr {$x0-23.0}] [expr {$y_on-0.8}] [expr {$x0+24.2}] [expr {$y_on+0.8}]
+via 4 [expr {$x0+23.6}] $y_on
+rect metal5 [expr {$x0+22.8}] [expr {$y_on-0.8}] [expr {$x0+$xt_fl+0.8}] [expr {$y_on+0.8}]
+rect metal5 [expr {$x0-$xt_fl-0.8}] [expr {$y_op-0.8}] [expr {$x0+51.3}] $cellh
+vw metal4 [expr {$x0+4.5}] $y_on $cellh 1.0
+foreach sg {-1 1} y [list $y_op $y_on] {
+    set x [expr {$x0 + $sg*$xt_fl}]
+    via 4 $x $y
+    via 3 $x $y
+    vw metal3 $x [expr {$y_mp-0.3}] [expr {$y+0.3}] 0.6
 }
-foreach {n a b xa xb} [list \
-    outp  3.5  4.7  $l2 $r2 \
-    dp    1.2  2.4  $l2 $r2 \
-    dn   -2.4 -1.2  $l2 $r2 \
-    outn -4.7 -3.5  $l2 $r2] {
-    sdstrap $m2 $n [expr {$y_m2+$a}] [expr {$y_m2+$b}] $xa $xb
-}
-gstrap $m2 vcas top    [expr {$y_m2+5.9}] [expr {$y_m2+6.4}] $l2 [expr {$x0+$xt_vc+0.5}]
-gstrap $m2 vcas bottom [expr {$y_m2-6.4}] [expr {$y_m2-5.9}] $l2 [expr {$x0+$xt_vc+0.5}]
 
-# gate straps joined top to bottom, then down to the CCC bottom plates
-set y_ccc_top [expr {$y_cc1 + 12.7}]
-foreach {n sg dy} {gn -1 7.45 gp 1 6.15} {
-    set x [expr {$x0 + $sg*$xt_g}]
-    via 2 $x [expr {$y_m1+$dy}] 0.5 0.32
-    via 2 $x [expr {$y_m1-$dy}] 0.5 0.32
-    vw metal3 $x $y_ccc_top [expr {$y_m1+$dy+0.3}] 1.0
-}
-# cascode nodes: M1 drains up to M2 sources
-foreach {sg ya yb} [list -1 [expr {$y_m1+4.1}] [expr {$y_m2+1.8}] 1 [expr {$y_m1-4.1}] \
-    [expr {$y_m2-1.8}]] {
-    set x [expr {$x0 + $sg*$xt_d}]
-    via 2 $x $ya 0.6 0.9
-    via 2 $x $yb 0.6 0.9
-    vw metal3 $x $ya $yb 1.0
-}
-# vcas straps joined
-set x [expr {$x0+$xt_vc}]
-via 2 $x [expr {$y_m2+6.15}] 0.5 0.32
-via 2 $x [expr {$y_m2-6.15}] 0.5 0.32
-vw metal3 $x [expr {$y_m2-6.45}] [expr {$y_m2+6.45}] 1.0
-# tank wires from the M2 drains to the top edge
-foreach {sg dy} {-1 4.1 1 -4.1} {
-    set x [expr {$x0 + $sg*$xt_o}]
-    stack $x [expr {$y_m2+$dy}] 2 4 2.0 0.9
-    vw metal4 $x [expr {$y_m2+$dy-0.7}] $cellh $w_rf
-}
-# RF inputs: M1 sources down to the spines
-foreach {sg dy} {-1 1.8 1 -1.8} {
-    set x [expr {$x0 + $sg*$xt_sp}]
-    stack $x [expr {$y_m1+$dy}] 2 4 2.4 0.9
-    vw metal4 $x [expr {$y_bus-$w_rf/2.0}] [expr {$y_m1+$dy+0.7}] $w_rf
-}
-# substrate ring; dummies tied to it
-set core_ring [list [expr {$x0-17.0}] [expr {$y_m1-9.5}] [expr {$x0+17.0}] [expr {$y_m2+8.0}]]
-ring p {*}$core_ring
-foreach un [list [lindex $m1 0] [lindex $m1 end] [lindex $m2 0] [lindex $m2 end]] {
-    set cx [dict get $un cx]
-    set xe [expr {$cx < $x0 ? $x0-16.8 : $x0+16.8}]
-    hw metal1 [dict get $un cy] $cx $xe 0.5
-}
-
-# ---- MP pair (A = MPP: gate mgp, drain rfn), crossed drains as narrow (0.45 um) straps -------
+# ---- MP pair (A = MPP: gate mgp, drain rfn) with its coupling caps beside it -----------------
+# Two gate straps over each bar (mgp nearer the channel, mgn outside), each unit's via1 under
+# its own; the crossed drains as narrow (0.45 um) straps, the vdd strap between them.
 set xt_mg      8.5    ;# mgp/mgn verticals (metal3)
-set y_cha    135.8    ;# channel between MP and the buses (mgp, mgn on metal2)
+set xt_sp     12.0    ;# rfp/rfn spines (metal4) down to the ID1 resistors
+set xt_cmp    23.5    ;# CMP centres
 set mp [row $x0 $y_mp [list \
     [list mpd0 $D(mp) {dummy vdd}] \
     [list mpa0 $D(mp) {mgp vdd rfn}] \
@@ -411,30 +527,33 @@ set mp [row $x0 $y_mp [list \
     [list mpb1 $D(mp) {mgn vdd rfp}] \
     [list mpa1 $D(mp) {mgp vdd rfn}] \
     [list mpd1 $D(mp) {dummy vdd}]]]
-set mp_ring [list [expr {$x0-11.0}] [expr {$y_mp-5.5}] [expr {$x0+11.0}] [expr {$y_mp+5.5}]]
+set mp_ring [list [expr {$x0-11.0}] [expr {$y_mp-4.2}] [expr {$x0+11.0}] [expr {$y_mp+4.2}]]
 set lp [expr {[uleft [lindex $mp 1]] - 0.2}]
 set rp [expr {[uright [lindex $mp end-1]] + 0.2}]
-# the vdd strap between the crossed drains shields one from the other
 foreach {n a b xa xb} [list \
     rfp   0.65  1.10  [expr {$x0-$xt_sp-0.5}] $rp \
     vdd  -0.225 0.225 [expr {$x0-10.95}] [expr {$x0+10.95}] \
     rfn  -1.10 -0.65  $lp [expr {$x0+$xt_sp+0.5}]] {
     sdstrap $mp $n [expr {$y_mp+$a}] [expr {$y_mp+$b}] $xa $xb
 }
-foreach {n side a b xa xb} [list \
-    mgp top     2.2  2.6  [expr {$x0-$xt_mg-0.5}] $rp \
-    mgn top     3.0  3.4  $lp [expr {$x0+$xt_mg+0.5}] \
-    mgp bottom -2.6 -2.2  [expr {$x0-$xt_mg-0.5}] $rp \
-    mgn bottom -3.4 -3.0  $lp [expr {$x0+$xt_mg+0.5}]] {
-    gstrap $mp $n $side [expr {$y_mp+$a}] [expr {$y_mp+$b}] $xa $xb
+foreach sg {1 -1} {
+    set e [expr {$y_mp + $sg*1.25}]
+    foreach {n a b xa xb} [list \
+        mgp 0.22 0.62 [expr {$x0-$xt_mg-0.35}] $rp \
+        mgn 0.85 1.25 $lp [expr {$x0+$xt_mg+0.35}]] {
+        rect metal2 $xa [expr {$e+$sg*$a}] $xb [expr {$e+$sg*$b}]
+    }
+    foreach un [live $mp] {
+        gbar $un [expr {$sg > 0 ? "top" : "bottom"}] 0
+        set h [expr {([dict get $un nf]-1)/2.0 * [dict get $un p] + 0.1}]
+        set c [expr {[lindex [dict get $un nets] 0] eq "mgp" ? 0.42 : 1.01}]
+        crect via1 [dict get $un cx] [expr {$e+$sg*$c}] [expr {2*$h}] 0.26
+    }
+    via 2 [expr {$x0-$xt_mg}] [expr {$e+$sg*0.42}] 0.32 0.32
+    via 2 [expr {$x0+$xt_mg}] [expr {$e+$sg*1.05}] 0.32 0.32
 }
-foreach {sg dy} {-1 2.4 1 3.2} {
-    set x [expr {$x0 + $sg*$xt_mg}]
-    via 2 $x [expr {$y_mp+$dy}] 0.5 0.32
-    via 2 $x [expr {$y_mp-$dy}] 0.5 0.32
-    vw metal3 $x [expr {$y_mp-$dy-0.3}] [expr {$y_cha+0.3}] 1.0
-    via 2 $x $y_cha 0.5 0.32
-}
+vw metal3 [expr {$x0-$xt_mg}] [expr {$y_mp-1.97}] [expr {$y_mp+1.97}] 0.6
+vw metal3 [expr {$x0+$xt_mg}] [expr {$y_mp-2.6}] [expr {$y_mp+2.6}] 0.6
 foreach {sg dy} {-1 0.875 1 -0.875} {
     stack [expr {$x0 + $sg*$xt_sp}] [expr {$y_mp+$dy}] 2 4 0.6 0.32
 }
@@ -444,9 +563,18 @@ foreach un [list [lindex $mp 0] [lindex $mp end]] {
     set cx [dict get $un cx]
     hw metal1 $y_mp $cx [expr {$cx < $x0 ? $x0-10.8 : $x0+10.8}] 0.5
 }
-# vdd along the ring's bottom side
-hw metal2 [expr {$y_mp-5.25}] [expr {$x0-10.5}] [expr {$x0+10.5}] 0.5
-foreach x [list [expr {$x0-8.0}] $x0 [expr {$x0+8.0}]] { via 1 $x [expr {$y_mp-5.25}] 1.0 0.3 }
+# CMP: bottom plate (strip toward the axis) on the MP gate vertical; top plate from the flank
+foreach sg {-1 1} tag {p n} {
+    set xc [expr {$x0 + $sg*$xt_cmp}]
+    mim cm$tag $C(cmp) $xc $y_mp [expr {$sg > 0}]
+    hw metal3 [expr {$y_mp + $sg*0.6}] [expr {$x0 + $sg*$xt_mg}] [expr {$x0 + $sg*14.8}] 0.6
+    set xf [expr {$x0 + $sg*$xt_fl}]
+    set xv [expr {$x0 + $sg*34.0}]
+    via 2 $xf $y_mp 0.4 0.32
+    hw metal2 $y_mp $xf $xv 0.5
+    stack $xv $y_mp 2 4 0.32 0.32
+    hw metal4 $y_mp $xv [expr {$xc - $sg*8.0}] 0.6
+}
 
 # ---- ID1 resistors (D RDP RDN D) and switches (A B B A), one substrate ring ------------------
 set rd_x {-19.25 -5.75 5.75 19.25}
@@ -480,8 +608,9 @@ foreach un [list [lindex $mi 0] [lindex $mi end]] {
     hw metal1 $y_mi $cx [expr {$cx < $x0 ? $x0-25.3 : $x0+25.3}] 0.5
 }
 # resistor heads: top to the spines, bottom down to the switch drains, dummies to the ring
-set rd_top [expr {$y_rd + 3.45}]
-set rd_bot [expr {$y_rd - 3.45}]
+set rd_h [expr {[lindex $R(rd) 2]/2.0 + 1.0}]
+set rd_top [expr {$y_rd + $rd_h}]
+set rd_bot [expr {$y_rd - $rd_h}]
 foreach sg {-1 1} n {sp sn} dy {3.8 1.5} {
     set xs [expr {$x0 + $sg*$xt_sp}]
     set xr [expr {$x0 + $sg*5.75}]
@@ -498,57 +627,64 @@ foreach sg {-1 1} {
     hw metal1 $rd_top [expr {$x0+$sg*19.25}] $xo 1.5
     hw metal1 $rd_bot [expr {$x0+$sg*19.25}] $xo 1.5
 }
-# spines from the buses down to the CCC top plates
-set y_ccc_tp [expr {$y_cc1 + 12.305}]
-foreach sg {-1 1} { vw metal4 [expr {$x0 + $sg*$xt_sp}] [expr {$y_ccc_tp-1.0}] $y_bus $w_rf }
+# spines from the RF lines under the array down to the ID1 resistors
+vw metal4 [expr {$x0-$xt_sp}] [expr {$rd_top-0.3}] [expr {$y_lp+1.0}] 3.0
+vw metal4 [expr {$x0+$xt_sp}] [expr {$rd_top-0.3}] [expr {$y_ln+0.59}] 3.0
+via 4 [expr {$x0+$xt_sp}] $y_ln
 
-# ---- CCCs: 2 x 2 units a side, side by side on the axis; no metal under them -----------------
-# Columns: inner strips face the axis, outer strips face out, so the top plates join between the
-# columns of one side. Each side's bottom plates are one sheet of metal3 (less edge, so less
-# capacitance from the M1 gate to the substrate).
-set cc_ax      6.0    ;# gap between the two CCCs at the axis
-set cc_sp      1.2    ;# gap between units of one CCC
-set cc_m3     13.43   ;# unit half size, metal3 bottom plate (x)
-set cc_m3y    12.7    ;# unit half size, metal3 bottom plate (y)
-set cc_tp     13.035  ;# top plate edge from the centre, on the side without the strip
-set xt_cci [expr {$cc_ax/2.0 + $cc_m3}]
-set xt_cco [expr {$xt_cci + 2*$cc_m3 + $cc_sp}]
-foreach sg {-1 1} tag {p n} {
-    set xi [expr {$x0 + $sg*$xt_cci}]
-    set xo [expr {$x0 + $sg*$xt_cco}]
-    foreach y [list $y_cc0 $y_cc1] r {0 1} {
-        mim cc${tag}i$r $C(ccc) $xi $y [expr {$sg > 0}]
-        mim cc${tag}o$r $C(ccc) $xo $y [expr {$sg < 0}]
-        # top plates joined between the columns
-        rect metal4 [expr {$xo - $sg*$cc_tp}] [expr {$y-4.0}] [expr {$xi + $sg*$cc_tp}] \
-            [expr {$y+4.0}]
-    }
-    # top plates joined between the rows
-    foreach xc [list $xi $xo] {
-        rect metal4 [expr {$xc-4.0}] [expr {$y_cc0+12.305}] [expr {$xc+4.0}] [expr {$y_cc1-12.305}]
-    }
-    # one bottom-plate sheet
-    rect metal3 [expr {$xo - $sg*$cc_m3}] [expr {$y_cc0-$cc_m3y}] [expr {$xi + $sg*$cc_m3}] \
-        [expr {$y_cc1+$cc_m3y}]
+# ---- injectors (MJP MJN, gate vbq), their degeneration beside them, one n-well ring ----------
+set xt_rj     27.5    ;# RJ centres
+set xt_vq     54.0    ;# vbq track (metal3) from its pin
+set mj [row $x0 $y_mj [list \
+    [list mjd0 $D(mjd) {dummy vdd}] \
+    [list mjp  $D(mj)  {vbq jsp rfp}] \
+    [list mjn  $D(mj)  {vbq jsn rfn}] \
+    [list mjd1 $D(mjd) {dummy vdd}]]]
+lassign $mj u_jd0 u_jp u_jn u_jd1
+foreach un [list $u_jp $u_jn] n {jsp jsn} f {rfp rfn} sg {-1 1} {
+    set l [expr {[uleft $un]-0.2}]
+    set r [expr {[uright $un]+0.2}]
+    set xr [expr {$x0 + $sg*$xt_rj}]
+    sdstrap [list $un] $n [expr {$y_mj+0.3}] [expr {$y_mj+0.9}] \
+        [expr {min($l, $xr)}] [expr {max($r, $xr)}]
+    sdstrap [list $un] $f [expr {$y_mj-0.9}] [expr {$y_mj-0.3}] $l $r
+    stack [expr {$x0 + $sg*$xt_sp}] [expr {$y_mj-0.6}] 2 4 2.4 0.32
+    # RJ: top head on the source strap, bottom head to the ring (vdd)
+    set hj [expr {[lindex $R(rj) 2]/2.0 + 1.0}]
+    res rj[string index $n 2] $R(rj) $xr $y_mj
+    via 2 $xr [expr {$y_mj+0.6}] 0.5 0.32
+    vw metal3 $xr [expr {$y_mj+0.3}] [expr {$y_mj+$hj+0.3}] 0.6
+    stack $xr [expr {$y_mj+$hj}] 1 3
+    hw metal1 [expr {$y_mj-$hj}] $xr [expr {$x0 + $sg*21.25}] 0.5
 }
+set lj [expr {[uleft $u_jp]-0.2}]
+gstrap $mj vbq top    [expr {$y_mj+2.05}] [expr {$y_mj+2.45}] $lj [expr {$x0+$xt_vq+0.5}]
+gstrap $mj vbq bottom [expr {$y_mj-2.45}] [expr {$y_mj-2.05}] $lj [expr {$x0+20.8}]
+via 2 [expr {$x0+20.5}] [expr {$y_mj+2.25}] 0.32 0.32
+via 2 [expr {$x0+20.5}] [expr {$y_mj-2.25}] 0.32 0.32
+vw metal3 [expr {$x0+20.5}] [expr {$y_mj-2.55}] [expr {$y_mj+2.55}] 0.6
+via 2 [expr {$x0+$xt_vq}] [expr {$y_mj+2.25}] 0.5 0.32
+ring n [expr {$x0-21.5}] [expr {$y_mj-4.5}] [expr {$x0+21.5}] [expr {$y_mj+4.5}]
+foreach un [list $u_jd0 $u_jd1] {
+    set cx [dict get $un cx]
+    hw metal1 $y_mj $cx [expr {$cx < $x0 ? $x0-21.3 : $x0+21.3}] 0.5
+}
+# MP ring to the injector ring (vdd)
+vw metal1 $x0 [expr {$y_mp+3.7}] [expr {$y_mj-4.0}] 0.5
 
-# ---- RF buses and the flanks: MP coupling and bias, CMFB sense, M1 gate feeds ----------------
+# ---- flanks: M1 gate feeds, CMFB sense, MP gate bias -----------------------------------------
 #             offset from the axis, and height
-set xt_rs     46.0    ;# RS resistors
-set xt_rmp    53.0    ;# RMP resistors
-set xt_rg     22.0    ;# RG resistors
-set xt_cmp    40.0    ;# CMP caps
-set xt_mgv    35.0    ;# mgp/mgn verticals (metal3) up to the CMP bottom plates
-set y_cmp    163.0    ;# CMP centre
-set y_rmpt   165.0    ;# RMP top head
-set y_rst    135.4    ;# RS top head (just under the bus)
-set y_rg     146.0    ;# RG centre
-set y_tk     173.5    ;# tank wire to the CMP top plates (metal4)
-#             channel C lines (metal2) across the cell, 1.34 um clear of the CCC plates
-set y_cvb     89.6    ;# vbn_id1
-set y_ccm     90.4    ;# cms
-set y_ccg     91.2    ;# cmg
-set y_cbp     92.0    ;# vbp
+set xt_rg     36.0    ;# RG resistors
+set xt_rs     42.0    ;# RS resistors
+set xt_rmp    70.0    ;# RMP resistors
+set y_rg      91.5    ;# RG centre
+set y_rs      58.0    ;# RS centre
+set y_rmp     67.5    ;# RMP centre
+#             channel C lines (metal2) over the CMFB
+set y_cvb     36.0    ;# vbn_id1
+set y_ccm     36.8    ;# cms
+set y_ccg     37.6    ;# cmg
+set y_cbp     38.4    ;# vbp
 #             flank tracks (metal3) down to the bottom pins
 set x_tcg      8.0    ;# cmg
 set x_tbp     12.0    ;# vbp
@@ -559,45 +695,51 @@ set x_vss      3.0    ;# vss trunk (metal2)
 set x_vdd    181.0    ;# vdd trunk (metal2)
 
 foreach sg {-1 1} tag {p n} {
-    # bus: pin at the cell edge to the spine
-    set xe [expr {$sg < 0 ? 0.0 : $cellw}]
-    hw metal4 $y_bus $xe [expr {$x0 + $sg*($xt_sp - $w_rf/2.0)}] $w_rf
-    # RS: top head into the bus, bottom head (cms) down to channel C
-    set x [expr {$x0 + $sg*$xt_rs}]
-    set c [expr {$y_rst - 14.5}]
-    res rs$tag $R(rs) $x $c
-    stack $x $y_rst 1 4
-    vw metal4 $x [expr {$y_rst-0.3}] [expr {$y_bus-1.0}] 1.0
-    stack $x [expr {$c-14.5}] 1 3
-    vw metal3 $x [expr {$y_ccm-0.3}] [expr {$c-14.5}] 1.0
-    via 2 $x $y_ccm 0.5 0.32
-    # CMP: top plate on the tank wire, bottom plate (mgp/mgn) on the MP gates
-    set xc [expr {$x0 + $sg*$xt_cmp}]
-    mim cm$tag $C(cmp) $xc $y_cmp [expr {$sg < 0}]
-    set xt [expr {$x0 + $sg*$xt_o}]
-    rect metal4 $xt [expr {$y_tk-$w_rf/2.0}] [expr {$xc - $sg*4.0}] [expr {$y_tk+$w_rf/2.0}]
-    rect metal4 [expr {$xc-4.0}] [expr {$y_cmp+7.3}] [expr {$xc+4.0}] [expr {$y_tk}]
-    set x [expr {$x0 + $sg*$xt_mgv}]
-    hw metal2 $y_cha [expr {$x0 + $sg*$xt_mg}] $x 0.6
-    via 2 $x $y_cha 0.5 0.32
-    vw metal3 $x [expr {$y_cha-0.3}] [expr {$y_cmp-8.0}] 1.0
-    # RMP: top head on the CMP bottom plate, bottom head (vbp) down to channel C
-    set x [expr {$x0 + $sg*$xt_rmp}]
-    set c [expr {$y_rmpt - 28.0}]
-    res rmp$tag $R(rmp) $x $c
-    stack $x $y_rmpt 1 3
-    hw metal3 $y_rmpt $x [expr {$xc - $sg*8.5}] 1.0
-    stack $x [expr {$c-28.0}] 1 3
-    vw metal3 $x [expr {$y_cbp-0.3}] [expr {$c-28.0}] 1.0
-    via 2 $x $y_cbp 0.5 0.32
-    # RG: top head on the M1 gate vertical, bottom head (cmg) down to channel C
+    # RG: top head on the gate (gn: the inner plate; gp: the join line), bottom head to cmg
     set x [expr {$x0 + $sg*$xt_rg}]
+    set hg [expr {[lindex $R(rg) 2]/2.0 + 1.0}]
     res rg[expr {$sg < 0 ? "n" : "p"}] $R(rg) $x $y_rg
-    stack $x [expr {$y_rg+4.37}] 1 3
-    hw metal3 [expr {$y_rg+4.37}] $x [expr {$x0 + $sg*$xt_g}] 1.0
-    stack $x [expr {$y_rg-4.37}] 1 3
-    vw metal3 $x [expr {$y_ccg-0.3}] [expr {$y_rg-4.37}] 1.0
+    stack $x [expr {$y_rg+$hg}] 1 3
+    stack $x [expr {$y_rg-$hg}] 1 3
+    vw metal3 $x $y_ccg [expr {$y_rg-$hg}] 1.0
     via 2 $x $y_ccg 0.5 0.32
+    if {$sg > 0} {
+        vw metal3 $x [expr {$y_rg+$hg}] [expr {$y_gpj+0.3}] 0.6
+        via 2 $x $y_gpj 0.5 0.32
+    } else {
+        vw metal3 $x [expr {$y_rg+$hg}] [expr {$y_gpj+0.25}] 0.5
+        hw metal3 $y_gpj $x [expr {$x0-19.75}] 0.5
+        vw metal3 [expr {$x0-20.0}] [expr {$y_gpj-0.25}] [expr {$y_cc0-$cc_m3y+0.5}] 0.5
+    }
+    # RS: top head to the RF line under the array, bottom head (cms) to channel C
+    set x [expr {$x0 + $sg*$xt_rs}]
+    set hs [expr {[lindex $R(rs) 2]/2.0 + 1.0}]
+    res rs$tag $R(rs) $x $y_rs
+    stack $x [expr {$y_rs+$hs}] 1 4
+    if {$sg < 0} {
+        vw metal4 $x [expr {$y_rs+$hs-0.3}] [expr {$y_lp+1.0}] 1.0
+    } else {
+        vw metal4 $x [expr {$y_rs+$hs-0.3}] [expr {$y_ln+0.59}] 1.18
+        via 4 $x $y_ln
+    }
+    stack $x [expr {$y_rs-$hs}] 1 3
+    vw metal3 $x $y_ccm [expr {$y_rs-$hs}] 1.0
+    via 2 $x $y_ccm 0.5 0.32
+    # RMP: top head to the CMP bottom plate, bottom head (vbp) to channel C
+    set x [expr {$x0 + $sg*$xt_rmp}]
+    set hm [expr {[lindex $R(rmp) 2]/2.0 + 1.0}]
+    res rmp$tag $R(rmp) $x $y_rmp
+    set xm [expr {$x0 + $sg*32.0}]
+    set ym [expr {$y_mp+8.4}]
+    stack $x [expr {$y_rmp+$hm}] 1 3
+    vw metal3 $x [expr {$ym-0.3}] [expr {$y_rmp+$hm+0.3}] 1.0
+    via 2 $x $ym 0.5 0.32
+    hw metal2 $ym $x $xm 0.5
+    via 2 $xm $ym 0.5 0.32
+    vw metal3 $xm [expr {$y_mp+7.7}] [expr {$ym+0.3}] 0.5
+    stack $x [expr {$y_rmp-$hm}] 1 3
+    vw metal3 $x [expr {$y_rmp-$hm}] [expr {$y_cbp+0.3}] 1.0
+    via 2 $x $y_cbp 0.5 0.32
 }
 
 # channel C: join the two sides, and take each net to its flank track
@@ -609,7 +751,6 @@ vw metal3 [expr {$x0+$xt_vb}] $y_cvb [expr {$y_mi-6.45}] 1.0
 via 2 [expr {$x0+$xt_vb}] $y_cvb 0.5 0.32
 foreach {x y} [list $x_tvb $y_cvb $x_tcm $y_ccm $x_tcg $y_ccg $x_tbp $y_cbp] \
     { via 2 $x $y 0.5 0.32 }
-
 # ---- CMFB amplifier: PMOS row (M2L, MT, pair A B B A), NMOS row (ML1, ML2, M2S) --------------
 set y_cp      25.0    ;# PMOS row centre
 set y_cn       9.0    ;# NMOS row centre
@@ -730,14 +871,24 @@ set x [expr {$x0+$xt_ccms}]
 via 2 $x [expr {$y_cp+2.2}] 0.5 0.32
 vw metal3 $x [expr {$y_cp+1.9}] $y_cms 1.0
 
+# CJ beside the amplifier: top plate on the vbq track, bottom plate to the vdd trunk
+set x_cj [expr {$x0+40.0}]
+mim cj $C(cj) $x_cj $y_ccap 1
+hw metal4 $y_ccap [expr {$x_cj+10.0}] [expr {$x0+$xt_vq+0.3}] 1.0
+via 3 [expr {$x0+$xt_vq}] $y_ccap
+vw metal3 $x_cj 1.5 [expr {$y_ccap-9.9}] 1.0
+via 2 $x_cj 1.8 0.5 0.32
+hw metal2 1.8 $x_cj $x_vdd 0.6
+vw metal3 [expr {$x0+$xt_vq}] 0.0 [expr {$y_mj+2.55}] 1.0
+
 # ---- en inverters (two columns: NMOS below, PMOS above) and CD -------------------------------
 set x_i1     157.0    ;# first inverter column (en -> enb)
 set x_i2     165.0    ;# second inverter column (enb -> vcas)
-set y_in     145.0    ;# NMOS row
-set y_ip     155.0    ;# PMOS row
+set y_in     143.0    ;# NMOS row
+set y_ip     153.0    ;# PMOS row
 set x_cd     166.0    ;# CD centre
-set y_cd     170.8
-set y_ien    143.0    ;# en into the first column (metal3)
+set y_cd     172.7
+set y_ien    141.0    ;# en into the first column (metal3)
 
 mos mi1n $D(mi1n) $x_i1 $y_in
 mos mi2n $D(mi2n) $x_i2 $y_in
@@ -798,11 +949,9 @@ vw metal3 $xo2 [expr {$y_in+0.725}] [expr {$y_ip+3.0}] 1.0
 mim cd $C(cd) $x_cd $y_cd
 via 3 $xo2 [expr {$y_ip+3.0}]
 vw metal4 $xo2 [expr {$y_ip+2.7}] [expr {$y_cd-10.0}] 1.0
-set y_vc4 178.0
-set x [expr {$x0+$xt_vc}]
-vw metal3 $x [expr {$y_m2+6.0}] [expr {$y_vc4+0.3}] 1.0
-via 3 $x $y_vc4
-hw metal4 $y_vc4 $x [expr {$x_cd-10.0}] 1.0
+# vcas track to the CD top plate
+stack 151.4 [expr {$y_tk+3.2}] 2 4 0.32 0.32
+hw metal4 [expr {$y_tk+3.2}] 151.1 [expr {$x_cd-10.0}] 0.6
 set x_cdv    179.5    ;# CD bottom plate down to the inverter ring (metal3)
 rect metal3 [expr {$x_cd+11.5}] [expr {$y_cd-10.0}] [expr {$x_cdv+0.5}] [expr {$y_cd-9.0}]
 vw metal3 $x_cdv [expr {$y_in+2.0}] [expr {$y_cd-9.0}] 1.0
@@ -814,21 +963,23 @@ hw metal3 $y_ien $xg1 $x_ten 1.0
 vw metal3 $x_ten 0.0 [expr {$y_ien+0.5}] 1.0
 
 # ---- power: vss trunk on the left, vdd trunk on the right (metal2) ---------------------------
-vw metal2 $x_vss 0.0 [expr {$y_m1+1.5}] 1.0
-hw metal2 [expr {$y_m1+1.5}] $x_vss [expr {$x0-16.75}] 1.0
-via 1 [expr {$x0-16.75}] [expr {$y_m1+1.5}] 0.3 0.6
+vw metal2 $x_vss 0.0 [expr {$y_m1+2.5}] 1.0
+hw metal2 [expr {$y_m1+2.5}] $x_vss [expr {$x0-58.25}] 1.0
+via 1 [expr {$x0-58.25}] [expr {$y_m1+2.5}] 0.3 0.6
 hw metal2 [expr {$y_mi-2.65}] $x_vss [expr {$x0-25.25}] 1.0
 hw metal2 0.9 $x_vss [expr {$x0+$x_cn}] 1.0
 vw metal2 [expr {$x0+$x_cn}] 0.9 [expr {$y_cn-5.75}] 0.5
 via 1 [expr {$x0+$x_cn}] [expr {$y_cn-5.75}] 0.3 0.3
-set y_vssr   143.0    ;# vss from the core ring to the inverters, clear of the gp strap
-hw metal2 $y_vssr [expr {$x0+16.75}] 153.25 1.0
-via 1 [expr {$x0+16.75}] $y_vssr 0.3 0.6
-via 1 153.25 $y_vssr 0.3 0.6
+set x_vssr   152.6    ;# vss from the core ring down to the inverters
+hw metal2 [expr {$y_at+6.5}] [expr {$x0+58.25}] $x_vssr 0.6
+via 1 [expr {$x0+58.25}] [expr {$y_at+6.5}] 0.3 0.3
+vw metal2 $x_vssr [expr {$y_in-0.45}] [expr {$y_at+6.8}] 0.5
+hw metal2 [expr {$y_in-0.26}] $x_vssr 153.5 0.38
 vw metal2 $x_vdd 0.0 [expr {$y_ip+0.0}] 1.0
 hw metal2 $y_ip 168.75 $x_vdd 1.0
 via 1 168.75 $y_ip 0.3 0.6
-hw metal2 [expr {$y_mp-5.25}] [expr {$x0+10.5}] $x_vdd 0.5
+hw metal2 [expr {$y_mj-1.0}] [expr {$x0+21.25}] $x_vdd 0.5
+via 1 [expr {$x0+21.25}] [expr {$y_mj-1.0}] 0.3 0.3
 hw metal2 [expr {$y_cp+6.25}] [expr {$x0+17.25}] $x_vdd 1.0
 via 1 [expr {$x0+17.25}] [expr {$y_cp+6.25}] 0.3 0.3
 
@@ -838,13 +989,14 @@ vw metal3 $x_tbp 0.0 $y_cbp 1.0
 vw metal3 $x_tvb 0.0 $y_cvb 1.0
 
 # ---- pins ------------------------------------------------------------------------------------
-pin rfp     metal4 0.5 $y_bus
-pin rfn     metal4 [expr {$cellw-0.5}] $y_bus
-pin outp    metal4 [expr {$x0-$xt_o}] [expr {$cellh-0.5}]
-pin outn    metal4 [expr {$x0+$xt_o}] [expr {$cellh-0.5}]
+pin rfp     metal4 0.5 $y_fp
+pin rfn     metal5 [expr {$cellw-0.8}] $y_fn
+pin outp    metal5 [expr {$x0-4.5}] [expr {$cellh-0.5}]
+pin outn    metal4 [expr {$x0+4.5}] [expr {$cellh-0.5}]
 pin vbp     metal3 $x_tbp 0.5
 pin cmg     metal3 $x_tcg 0.5
 pin vbn_id1 metal3 $x_tvb 0.5
+pin vbq     metal3 [expr {$x0+$xt_vq}] 0.5
 pin en      metal3 $x_ten 0.5
 pin vbpc    metal3 [expr {$x0+$xt_vbpc}] 0.5
 pin vxref   metal3 [expr {$x0+$xt_vxr}] 0.5
