@@ -410,8 +410,35 @@ hw metal2 $y_gpj [expr {$x0-$xt_cco}] [expr {$x0+$xt_cco}] 0.4
 # ---- core: M1 and M2 in pairs over the CCC columns, P P N N | N N P P ------------------------
 # Each M1 segment has its M2 straight above it, left-aligned, and beside that M2 the slot of a
 # steering cascode on the same dpK.  Per pair, three metal3 links take the gate from the CCC
-# plate to the bottom and top straps; each M2 segment's gate goes up on its own riser to its
-# own track, the tracks meet vcas at the axis.
+# plate to the bottom and top straps.  Each M2 segment's straps rise on metal2 to its own track
+# (metal3); the eight tracks meet vcas on a metal2 bar at the axis.
+# ---- M1 gate count, ohm a side (60 fingers; typical sheet values, res-high beside) -----------
+#   element                             geometry                        typical  res-high
+#   finger poly, both ends fed: R/12    13.3 sq                           53.56     59.47
+#   finger end: poly neck to the bar    0.075 x 0.15, 0.5 sq              24.10     26.76
+#               bar up to the licons    0.115 x 0.48, 0.24 sq             11.55     12.82
+#               licon + mcon, 3 rows    ladder, 0.35 sq of bar apart      60.13     87.28
+#               li, metal1              0.1 sq, 0.2 sq                     1.25      1.43
+#   fingers, 60 in parallel             R/12 term                         0.893     0.991
+#   ends, 60 in parallel                each side of the row              1.617     2.138
+#   feed, bottom ends                   42 via1 a bar, strap 1.1 wide,    0.187     0.328
+#                                       6 via2 a link, 6 links 4.6 sq
+#   feed, top ends                      the same, links 6.8 sq            0.204     0.347
+#   ends in parallel, with the fingers                                     1.80      2.23
+set RGATE(m1)   1.80   ;# ohm a side, typical sheet values
+
+# ---- M2 gate count, ohm a side, to the vcas join (4 segments of 8 fingers) ------------------
+#   element                             geometry                        typical  res-high
+#   finger poly, both ends fed: R/12    16.7 sq, 8 in parallel             8.37      9.29
+#   finger ends as M1's, 8 in parallel  each side of the row              12.13     16.04
+#   via1 22 a bar; strap 1.1 wide, fed  from the riser end                 0.50      0.87
+#   riser (metal2) between the straps   3.8 x 1.4                          0.34      0.38
+#   ends in parallel, with the fingers                                    14.77     17.84
+#   riser to the track, via2 3, track   metal3 0.8 wide, 6-55 um        3.4-6.6   6.1-9.7
+#   (metal3), via2 2 at the join
+#   four segments in parallel                                              4.92      6.43
+set RGATE(m2)   4.92   ;# ohm a side, typical sheet values
+
 #             from the pair centre
 set dx_a       5.445  ;# M1 segments
 set dx_d      10.415  ;# dummies, M2 gate risers
@@ -419,8 +446,8 @@ set dx_l      12.39   ;# gate links (metal3)
 set dx_2       7.125  ;# M2 segments, dpK risers
 set dx_o       6.0    ;# M2 drain risers (metal4)
 set dx_s       3.5    ;# M1 source risers (metal4)
-set y_tk [expr {$y_m2 + 4.0}]   ;# lowest vcas track (metal2), 0.8 apart
-set y_on [expr {$y_m2 + 8.8}]   ;# outn (metal4, to metal5 for the flank)
+set y_tk [expr {$y_m2 + 4.0}]   ;# lowest vcas track (metal3), 1.2 apart
+set y_on [expr {$y_m2 + 10.6}]  ;# outn (metal4, to metal5 for the flank)
 set y_op [expr {$cellh - 0.8}]  ;# outp (metal5)
 set xt_fl     60.4    ;# outp/outn down the flanks to the CMP top plates (metal3)
 #            centre                    side segments tracks
@@ -467,11 +494,12 @@ foreach {cx tag ks trk} $pairs {
         set gb [expr {max($xd+0.4, $r2)}]
         rect metal2 $ga [expr {$y_m2-2.45}] $gb [expr {$y_m2-1.35}]
         rect metal2 $ga [expr {$y_m2+1.35}] $gb [expr {$y_m2+2.45}]
-        set yt [expr {$y_tk + 0.8*$t}]
-        foreach y [list [expr {$y_m2-1.9}] [expr {$y_m2+1.9}] $yt] { via 2 $xd $y 0.4 0.32 }
-        vw metal3 $xd [expr {$y_m2-2.2}] [expr {$yt+0.3}] 0.6
-        hw metal2 $yt $xd [expr {$x0 + ($cx < $x0 ? -0.35 : 0.35)}] 0.5
-        via 2 [expr {$x0 + ($cx < $x0 ? -0.6 : 0.6)}] $yt 0.32 0.32
+        set yt [expr {$y_tk + 1.2*$t}]
+        vw metal2 $xd [expr {$y_m2-2.45}] [expr {$yt+0.35}] 1.4
+        via 2 $xd $yt 1.2 0.52
+        set sa [expr {$cx < $x0 ? -1 : 1}]
+        hw metal3 $yt [expr {$xd + $sa*0.74}] [expr {$x0 + $sa*0.4}] 0.8
+        via 2 [expr {$x0 + $sa*0.9}] $yt 0.8 0.52
         # M2 drain up to its output line
         set xo [expr {$cx + $sg*$dx_o}]
         stack $xo [expr {$y_m2+0.575}] 2 4 0.4 0.32
@@ -498,9 +526,10 @@ foreach {cx tag ks trk} $pairs {
 }
 ring p [expr {$x0-58.5}] [expr {$y_at+5.4}] [expr {$x0+58.5}] [expr {$y_m2+3.4}]
 # vcas: the tracks meet here, fed from the en buffer on the highest one
-vw metal3 $x0 [expr {$y_tk-0.4}] [expr {$y_tk+3.6}] 1.8
-via 2 [expr {$x0+0.6}] [expr {$y_tk+3.2}] 0.32 0.32
-hw metal2 [expr {$y_tk+3.2}] [expr {$x0+0.35}] 151.4 0.5
+set y_tv [expr {$y_tk + 4.8}]
+vw metal2 $x0 [expr {$y_tk-0.45}] [expr {$y_tv+0.45}] 3.0
+via 2 [expr {$x0+0.9}] $y_tv 0.8 0.52
+hw metal3 $y_tv [expr {$x0+0.4}] 151.4 0.8
 # outputs: outn on metal4 (to metal5 for its flank), outp on metal5, pins at the top edge
 rect metal4 [expr {$x0-23.0}] [expr {$y_on-0.8}] [expr {$x0+24.2}] [expr {$y_on+0.8}]
 via 4 [expr {$x0+23.6}] $y_on
@@ -517,6 +546,19 @@ foreach sg {-1 1} y [list $y_op $y_on] {
 # ---- MP pair (A = MPP: gate mgp, drain rfn) with its coupling caps beside it -----------------
 # Two gate straps over each bar (mgp nearer the channel, mgn outside), each unit's via1 under
 # its own; the crossed drains as narrow (0.45 um) straps, the vdd strap between them.
+# ---- MP gate count, ohm a side, to its coupling cap (2 units of 2 fingers) -------------------
+#   element                             geometry                        typical  res-high
+#   finger poly, both ends fed: R/12    10 sq, 4 in parallel              10.04     11.15
+#   finger end: neck, bar, 3 rows of    0.3 sq, 0.30 sq, ladder           89.24    119.61
+#   licon + mcon, li, metal1
+#   one end: 2 finger ends and 2 via1   strap 0.4 wide, 12.5 or 30 sq     28.16     40.95
+#   a unit, its strap; 2 units in
+#   parallel; 1 via2
+#   bottom and top in parallel          with the gate vertical            14.15     20.55
+#   gate vertical to the CMP plate      metal3, 10 sq                      0.48      0.54
+#   total                                                                  24.7      32.2
+set RGATE(mp)   24.7   ;# ohm a side, typical sheet values
+
 set xt_mg      8.5    ;# mgp/mgn verticals (metal3)
 set xt_sp     12.0    ;# rfp/rfn spines (metal4) down to the ID1 resistors
 set xt_cmp    23.5    ;# CMP centres
@@ -950,8 +992,8 @@ mim cd $C(cd) $x_cd $y_cd
 via 3 $xo2 [expr {$y_ip+3.0}]
 vw metal4 $xo2 [expr {$y_ip+2.7}] [expr {$y_cd-10.0}] 1.0
 # vcas track to the CD top plate
-stack 151.4 [expr {$y_tk+3.2}] 2 4 0.32 0.32
-hw metal4 [expr {$y_tk+3.2}] 151.1 [expr {$x_cd-10.0}] 0.6
+via 3 151.4 $y_tv
+hw metal4 $y_tv 151.1 [expr {$x_cd-10.0}] 0.6
 set x_cdv    179.5    ;# CD bottom plate down to the inverter ring (metal3)
 rect metal3 [expr {$x_cd+11.5}] [expr {$y_cd-10.0}] [expr {$x_cdv+0.5}] [expr {$y_cd-9.0}]
 vw metal3 $x_cdv [expr {$y_in+2.0}] [expr {$y_cd-9.0}] 1.0
