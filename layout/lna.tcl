@@ -228,8 +228,8 @@ proc sdstrap {units net ya yb xa xb} {
             set cy [dict get $un cy]
             set h [dict get $un h]
             if {$ya < $cy - $h || $yb > $cy + $h} { error "strap $net outside [dict get $un name]" }
-            # the stripe is 0.23 wide: widen it around the via
-            crect metal1 $x [expr {($ya+$yb)/2.0}] 0.32 [expr {$yb-$ya}]
+            # the stripe is 0.23 wide: widen it to the via's 0.26
+            crect metal1 $x [expr {($ya+$yb)/2.0}] 0.26 [expr {$yb-$ya}]
             crect via1 $x [expr {($ya+$yb)/2.0}] 0.26 [expr {$yb-$ya-0.1}]
         }
     }
@@ -366,7 +366,7 @@ load lna
 # (rfp, gn) under the N pairs: each gate takes its CCC straight up.  Strips face out; each
 # column's top plates join between its rows and carry its RF net across the array.
 set cc_ax      6.0    ;# gap between the inner columns at the axis
-set cc_sp      1.2    ;# gap between the columns of one side
+set cc_sp      2.4    ;# gap between the columns of one side (gp to gn)
 set cc_m3     13.43   ;# unit half size, metal3 bottom plate (x)
 set cc_m3y    12.7    ;# unit half size, metal3 bottom plate (y)
 set cc_tp     12.305  ;# top plate edge from the unit centre (y)
@@ -382,30 +382,33 @@ foreach sg {-1 1} s {l r} {
     rect metal3 [expr {$xo-$cc_m3}] [expr {$y_cc0-$cc_m3y}] [expr {$xo+$cc_m3}] \
         [expr {$y_cc1+$cc_m3y}]
 }
-rect metal3 [expr {$x0-$xt_cci-$cc_m3}] [expr {$y_cc0-$cc_m3y}] [expr {$x0+$xt_cci+$cc_m3}] \
-    [expr {$y_cc1+$cc_m3y}]
+foreach sg {-1 1} {
+    set xi [expr {$x0 + $sg*$xt_cci}]
+    rect metal3 [expr {$xi-$cc_m3}] [expr {$y_cc0-$cc_m3y}] [expr {$xi+$cc_m3}] [expr {$y_cc1+$cc_m3y}]
+}
+hw metal3 [expr {($y_cc0+$y_cc1)/2.0}] [expr {$x0-$xt_cci}] [expr {$x0+$xt_cci}] 2.0
 
 # ---- RF lines: rfp on metal4, rfn on metal5, above and below the array -----------------------
-set y_fp     [expr {$y_at + 1.5}]    ;# rfp over the array, from its pin
-set y_fn     [expr {$y_at + 4.0}]    ;# rfn over the array, from its pin
-set y_lp     100.3    ;# rfp under the array
-set y_ln      97.8    ;# rfn under the array
+set y_fp     [expr {$y_at + 1.6}]    ;# rfp over the array, from its pin (1.2 wide)
+set y_fn     [expr {$y_at + 3.6}]    ;# rfn over the array, from its pin
+set y_ln      97.8    ;# rfn under the array, to the ID1 spine
 set y_gpj    102.0    ;# gp halves joined under the array (metal2)
-hw metal4 $y_fp 0.0 [expr {$x0+49.0}] $w_rf
-hw metal5 $y_fn [expr {$x0-49.0}] $cellw $w_rf
-hw metal4 $y_lp [expr {$x0-45.5}] [expr {$x0+45.5}] $w_rf
-hw metal5 $y_ln [expr {$x0-45.5}] [expr {$x0+45.5}] $w_rf
+hw metal4 $y_fp 0.0 [expr {$x0+50.5}] 1.2
+hw metal5 $y_fn [expr {$x0-50.5}] $cellw 1.6
+hw metal5 $y_ln [expr {$x0+10.5}] [expr {$x0+$xt_cco+2.2}] $w_rf
 foreach sg {-1 1} {
     set xi [expr {$x0 + $sg*$xt_cci}]
     set xo [expr {$x0 + $sg*$xt_cco}]
-    rect metal4 [expr {$xi-4.0}] [expr {$y_cc1+$cc_tp-0.5}] [expr {$xi+4.0}] [expr {$y_fp+0.5}]
-    rect metal4 [expr {$xi-4.0}] [expr {$y_lp-0.5}] [expr {$xi+4.0}] [expr {$y_cc0-$cc_tp+0.5}]
+    rect metal4 [expr {$xi-4.0}] [expr {$y_cc1+$cc_tp-0.5}] [expr {$xi+4.0}] [expr {$y_fp+0.6}]
     foreach d {-1.5 1.5} { via 4 [expr {$xo+$d}] [expr {($y_cc0+$y_cc1)/2.0}] }
-    vw metal5 $xo [expr {$y_ln-1.0}] [expr {$y_fn+1.0}] 4.4
+    vw metal5 $xo [expr {$sg < 0 ? $y_cc0 : $y_ln-1.0}] [expr {$y_fn+0.8}] 4.4
     vw metal3 $xo [expr {$y_gpj-0.3}] [expr {$y_cc0-$cc_m3y+0.3}] 1.0
     via 2 $xo $y_gpj 0.5 0.32
 }
-hw metal2 $y_gpj [expr {$x0-$xt_cco}] [expr {$x0+$xt_cco}] 0.4
+hw metal2 $y_gpj [expr {$x0-$xt_cco}] [expr {$x0+$xt_cco}] 0.3
+
+set xi [expr {$x0-$xt_cci}]
+rect metal4 [expr {$xi-4.0}] [expr {$y_ln-1.0}] [expr {$xi+4.0}] [expr {$y_cc0-$cc_tp+0.5}]
 
 # ---- core: M1 and M2 in pairs over the CCC columns, P P N N | N N P P ------------------------
 # Each M1 segment has its M2 straight above it, left-aligned, and beside that M2 the slot of a
@@ -449,7 +452,7 @@ set dx_s       3.5    ;# M1 source risers (metal4)
 set y_tk [expr {$y_m2 + 4.0}]   ;# lowest vcas track (metal3), 1.2 apart
 set y_on [expr {$y_m2 + 10.6}]  ;# outn (metal4, to metal5 for the flank)
 set y_op [expr {$cellh - 0.8}]  ;# outp (metal5)
-set xt_fl     60.4    ;# outp/outn down the flanks to the CMP top plates (metal3)
+set xt_fl     61.4    ;# outp/outn down the flanks to the CMP top plates (metal3)
 #            centre                    side segments tracks
 set pairs [list \
     [expr {$x0-$xt_cco}] p {0 1} {3 2} \
@@ -473,20 +476,20 @@ foreach {cx tag ks trk} $pairs {
         set r1 [expr {[uright $u1]+0.2}]
         set l2 [expr {[uleft $u2]-0.2}]
         set r2 [expr {[uright $u2]+0.2}]
-        sdstrap [list $u1] d$tag$k [expr {$y_m1+0.15}] [expr {$y_m1+0.85}] $l1 $r1
-        sdstrap [list $u1] rf$tag  [expr {$y_m1-0.85}] [expr {$y_m1-0.15}] $l1 $r1
-        sdstrap [list $u2] d$tag$k [expr {$y_m2-1.0}]  [expr {$y_m2-0.15}] $l2 $r2
-        sdstrap [list $u2] out$tag [expr {$y_m2+0.15}] [expr {$y_m2+1.0}]  $l2 $r2
+        sdstrap [list $u1] d$tag$k [expr {$y_m1+0.25}] [expr {$y_m1+0.75}] $l1 $r1
+        sdstrap [list $u1] rf$tag  [expr {$y_m1-0.75}] [expr {$y_m1-0.25}] $l1 $r1
+        sdstrap [list $u2] d$tag$k [expr {$y_m2-0.95}] [expr {$y_m2-0.35}] $l2 $r2
+        sdstrap [list $u2] out$tag [expr {$y_m2+0.35}] [expr {$y_m2+0.95}] $l2 $r2
         via 2 $x2 [expr {$y_m1+0.5}] 0.4 0.32
-        via 2 $x2 [expr {$y_m2-0.575}] 0.4 0.32
-        vw metal3 $x2 [expr {$y_m1+0.2}] [expr {$y_m2-0.275}] 0.6
+        via 2 $x2 [expr {$y_m2-0.65}] 0.4 0.32
+        vw metal3 $x2 [expr {$y_m1+0.2}] [expr {$y_m2-0.35}] 0.6
         # M1 source down to its RF line
         set xs [expr {$cx + $sg*$dx_s}]
         stack $xs [expr {$y_m1-0.5}] 2 4 1.0 0.32
         if {$tag eq "p"} {
-            vw metal4 $xs [expr {$y_fp-0.5}] [expr {$y_m1-0.2}] 1.0
+            vw metal4 $xs [expr {$y_fp-0.6}] [expr {$y_m1-0.2}] 0.6
         } else {
-            vw metal4 $xs $y_fn [expr {$y_m1-0.2}] 1.0
+            vw metal4 $xs $y_fn [expr {$y_m1-0.2}] 0.6
             via 4 $xs $y_fn
         }
         # M2 gate: bottom and top straps, riser to its own track
@@ -502,7 +505,7 @@ foreach {cx tag ks trk} $pairs {
         via 2 [expr {$x0 + $sa*0.9}] $yt 0.8 0.52
         # M2 drain up to its output line
         set xo [expr {$cx + $sg*$dx_o}]
-        stack $xo [expr {$y_m2+0.575}] 2 4 0.4 0.32
+        stack $xo [expr {$y_m2+0.65}] 2 4 0.4 0.32
         if {$tag eq "n"} {
             vw metal4 $xo [expr {$y_m2+0.3}] [expr {$y_on+0.8}] 1.0
         } else {
@@ -510,7 +513,7 @@ foreach {cx tag ks trk} $pairs {
             via 4 $xo $y_op
         }
         # dummies to the ring
-        vw metal1 $xd [expr {$y_at+5.4}] $y_m1 0.5
+        vw metal1 $xd [expr {$y_at+4.9}] $y_m1 0.5
         vw metal1 $xd $y_m2 [expr {$y_m2+3.4}] 0.5
     }
     # M1 gate straps (metal2) over the bars, three links down to the CCC plate
@@ -524,7 +527,7 @@ foreach {cx tag ks trk} $pairs {
         vw metal3 $x [expr {$y_at-0.5}] [expr {$y_m1+2.2}] 1.5
     }
 }
-ring p [expr {$x0-58.5}] [expr {$y_at+5.4}] [expr {$x0+58.5}] [expr {$y_m2+3.4}]
+ring p [expr {$x0-59.6}] [expr {$y_at+4.9}] [expr {$x0+59.6}] [expr {$y_m2+3.4}]
 # vcas: the tracks meet here, fed from the en buffer on the highest one
 set y_tv [expr {$y_tk + 4.8}]
 vw metal2 $x0 [expr {$y_tk-0.45}] [expr {$y_tv+0.45}] 3.0
@@ -534,7 +537,7 @@ hw metal3 $y_tv [expr {$x0+0.4}] 151.4 0.8
 rect metal4 [expr {$x0-23.0}] [expr {$y_on-0.8}] [expr {$x0+24.2}] [expr {$y_on+0.8}]
 via 4 [expr {$x0+23.6}] $y_on
 rect metal5 [expr {$x0+22.8}] [expr {$y_on-0.8}] [expr {$x0+$xt_fl+0.8}] [expr {$y_on+0.8}]
-rect metal5 [expr {$x0-$xt_fl-0.8}] [expr {$y_op-0.8}] [expr {$x0+51.3}] $cellh
+rect metal5 [expr {$x0-$xt_fl-0.8}] [expr {$y_op-0.8}] [expr {$x0+53.0}] $cellh
 vw metal4 [expr {$x0+4.5}] $y_on $cellh 1.0
 foreach sg {-1 1} y [list $y_op $y_on] {
     set x [expr {$x0 + $sg*$xt_fl}]
@@ -670,7 +673,7 @@ foreach sg {-1 1} {
     hw metal1 $rd_bot [expr {$x0+$sg*19.25}] $xo 1.5
 }
 # spines from the RF lines under the array down to the ID1 resistors
-vw metal4 [expr {$x0-$xt_sp}] [expr {$rd_top-0.3}] [expr {$y_lp+1.0}] 3.0
+vw metal4 [expr {$x0-$xt_sp}] [expr {$rd_top-0.3}] [expr {$y_ln}] 3.0
 vw metal4 [expr {$x0+$xt_sp}] [expr {$rd_top-0.3}] [expr {$y_ln+0.59}] 3.0
 via 4 [expr {$x0+$xt_sp}] $y_ln
 
@@ -757,13 +760,9 @@ foreach sg {-1 1} tag {p n} {
     set x [expr {$x0 + $sg*$xt_rs}]
     set hs [expr {[lindex $R(rs) 2]/2.0 + 1.0}]
     res rs$tag $R(rs) $x $y_rs
-    stack $x [expr {$y_rs+$hs}] 1 4
-    if {$sg < 0} {
-        vw metal4 $x [expr {$y_rs+$hs-0.3}] [expr {$y_lp+1.0}] 1.0
-    } else {
-        vw metal4 $x [expr {$y_rs+$hs-0.3}] [expr {$y_ln+0.59}] 1.18
-        via 4 $x $y_ln
-    }
+    stack $x [expr {$y_rs+$hs}] 1 2
+    vw metal2 $x $rd_top [expr {$y_rs+$hs+0.25}] 0.5
+    hw metal2 $rd_top $x [expr {$x0 + $sg*$xt_sp}] 0.5
     stack $x [expr {$y_rs-$hs}] 1 3
     vw metal3 $x $y_ccm [expr {$y_rs-$hs}] 1.0
     via 2 $x $y_ccm 0.5 0.32
@@ -928,7 +927,7 @@ set x_i1     157.0    ;# first inverter column (en -> enb)
 set x_i2     165.0    ;# second inverter column (enb -> vcas)
 set y_in     143.0    ;# NMOS row
 set y_ip     153.0    ;# PMOS row
-set x_cd     166.0    ;# CD centre
+set x_cd     168.0    ;# CD centre, clear of the outn flank line
 set y_cd     172.7
 set y_ien    141.0    ;# en into the first column (metal3)
 
@@ -994,7 +993,7 @@ vw metal4 $xo2 [expr {$y_ip+2.7}] [expr {$y_cd-10.0}] 1.0
 # vcas track to the CD top plate
 via 3 151.4 $y_tv
 hw metal4 $y_tv 151.1 [expr {$x_cd-10.0}] 0.6
-set x_cdv    179.5    ;# CD bottom plate down to the inverter ring (metal3)
+set x_cdv    179.9    ;# CD bottom plate down to the inverter ring (metal3)
 rect metal3 [expr {$x_cd+11.5}] [expr {$y_cd-10.0}] [expr {$x_cdv+0.5}] [expr {$y_cd-9.0}]
 vw metal3 $x_cdv [expr {$y_in+2.0}] [expr {$y_cd-9.0}] 1.0
 via 2 $x_cdv [expr {$y_in+2.0}] 0.5 0.32
@@ -1006,16 +1005,16 @@ vw metal3 $x_ten 0.0 [expr {$y_ien+0.5}] 1.0
 
 # ---- power: vss trunk on the left, vdd trunk on the right (metal2) ---------------------------
 vw metal2 $x_vss 0.0 [expr {$y_m1+2.5}] 1.0
-hw metal2 [expr {$y_m1+2.5}] $x_vss [expr {$x0-58.25}] 1.0
-via 1 [expr {$x0-58.25}] [expr {$y_m1+2.5}] 0.3 0.6
+hw metal2 [expr {$y_m1+2.5}] $x_vss [expr {$x0-59.35}] 1.0
+via 1 [expr {$x0-59.35}] [expr {$y_m1+2.5}] 0.3 0.6
 hw metal2 [expr {$y_mi-2.65}] $x_vss [expr {$x0-25.25}] 1.0
 hw metal2 0.9 $x_vss [expr {$x0+$x_cn}] 1.0
 vw metal2 [expr {$x0+$x_cn}] 0.9 [expr {$y_cn-5.75}] 0.5
 via 1 [expr {$x0+$x_cn}] [expr {$y_cn-5.75}] 0.3 0.3
 set x_vssr   152.6    ;# vss from the core ring down to the inverters
-hw metal2 [expr {$y_at+6.5}] [expr {$x0+58.25}] $x_vssr 0.6
-via 1 [expr {$x0+58.25}] [expr {$y_at+6.5}] 0.3 0.3
-vw metal2 $x_vssr [expr {$y_in-0.45}] [expr {$y_at+6.8}] 0.5
+hw metal2 [expr {$y_at+5.15}] [expr {$x0+59.35}] $x_vssr 0.5
+via 1 [expr {$x0+59.35}] [expr {$y_at+5.15}] 0.3 0.3
+vw metal2 $x_vssr [expr {$y_in-0.45}] [expr {$y_at+5.4}] 0.5
 hw metal2 [expr {$y_in-0.26}] $x_vssr 153.5 0.38
 vw metal2 $x_vdd 0.0 [expr {$y_ip+0.0}] 1.0
 hw metal2 $y_ip 168.75 $x_vdd 1.0
