@@ -96,10 +96,14 @@ proc place {name cx cy} {
     move to [expr {[u $cx] - ($xb-$xa)/2}] [expr {[u $cy] - ($yb-$ya)/2}]
     select clear
 }
-proc mos {name spec cx cy} {
+# hv: metal1 (and mcon) on the kit's drain and source stripes, "" for full height, or a
+# coverage such as {-50 +50} (drain stripes the top half, source stripes the bottom half)
+proc mos {name spec cx cy {hv ""}} {
     lassign $spec type w l nf
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0
+    set extra {}
+    if {$hv ne ""} { set extra [list viadrn [lindex $hv 0] viasrc [lindex $hv 1]] }
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 {*}$extra
     place $name $cx $cy
 }
 # the kit draws only fixed-width high-po resistors; wmax 0 lifts that limit
@@ -195,8 +199,8 @@ proc row {cx cy specs {gap ""}} {
     return $units
 }
 # one unit centred at cx (for rows with uneven gaps)
-proc unit {name spec cx cy nets {flip 0}} {
-    mos $name $spec $cx $cy
+proc unit {name spec cx cy nets {flip 0} {hv ""}} {
+    mos $name $spec $cx $cy $hv
     set un [mkunit $name $spec $cx $cy $nets $flip]
     if {[lindex $nets 0] eq "dummy"} { dummy $un }
     return $un
@@ -361,7 +365,7 @@ drc off
 cellname rename (UNNAMED) lna
 load lna
 
-# ---- CCCs: four columns of two units, gp gn gn gp; no metal under them ---------------------
+# ---- CCCs: four columns of two units, gp gn gn gp; no metal under them -----------------------
 # Outer columns CCN (top plate rfn, bottom plate gp) under the P pairs of M1, inner columns CCP
 # (rfp, gn) under the N pairs: each gate takes its CCC straight up.  Strips face out; each
 # column's top plates join between its rows and carry its RF net across the array.
@@ -384,11 +388,16 @@ foreach sg {-1 1} s {l r} {
 }
 foreach sg {-1 1} {
     set xi [expr {$x0 + $sg*$xt_cci}]
-    rect metal3 [expr {$xi-$cc_m3}] [expr {$y_cc0-$cc_m3y}] [expr {$xi+$cc_m3}] [expr {$y_cc1+$cc_m3y}]
+    rect metal3 [expr {$xi-$cc_m3}] [expr {$y_cc0-$cc_m3y}] [expr {$xi+$cc_m3}] \
+        [expr {$y_cc1+$cc_m3y}]
 }
+# the two gn plates joined across the axis between the rows only (less plate to substrate)
 hw metal3 [expr {($y_cc0+$y_cc1)/2.0}] [expr {$x0-$xt_cci}] [expr {$x0+$xt_cci}] 2.0
 
-# ---- RF lines: rfp on metal4, rfn on metal5, above and below the array -----------------------
+# ---- RF lines: rfp on metal4, rfn on metal5 --------------------------------------------------
+# Over the array both run from their pins to the M1 sources and the top plates (rfn through
+# two via4 a column onto metal5 over its own plates).  Under it the left inner column feeds the
+# rfp spine, and rfn comes from the right outer column to its spine; the gp halves join there.
 set y_fp     [expr {$y_at + 1.6}]    ;# rfp over the array, from its pin (1.2 wide)
 set y_fn     [expr {$y_at + 3.6}]    ;# rfn over the array, from its pin
 set y_ln      97.8    ;# rfn under the array, to the ID1 spine
@@ -412,9 +421,12 @@ rect metal4 [expr {$xi-4.0}] [expr {$y_ln-1.0}] [expr {$xi+4.0}] [expr {$y_cc0-$
 
 # ---- core: M1 and M2 in pairs over the CCC columns, P P N N | N N P P ------------------------
 # Each M1 segment has its M2 straight above it, left-aligned, and beside that M2 the slot of a
-# steering cascode on the same dpK.  Per pair, three metal3 links take the gate from the CCC
-# plate to the bottom and top straps.  Each M2 segment's straps rise on metal2 to its own track
-# (metal3); the eight tracks meet vcas on a metal2 bar at the axis.
+# steering cascode on the same dpK.  Source and drain stripes carry metal1 only on the half
+# under their strap (dpK and the outputs above, rf below), so they face each other on li only.
+# Per pair, three metal3 links take the gate from the CCC plate to the bottom and top straps.
+# Each M2 segment's straps rise on metal2 to its own track (metal3); the eight tracks meet vcas
+# on a metal2 bar at the axis.
+
 # ---- M1 gate count, ohm a side (60 fingers; typical sheet values, res-high beside) -----------
 #   element                             geometry                        typical  res-high
 #   finger poly, both ends fed: R/12    13.3 sq                           53.56     59.47
@@ -430,17 +442,17 @@ rect metal4 [expr {$xi-4.0}] [expr {$y_ln-1.0}] [expr {$xi+4.0}] [expr {$y_cc0-$
 #   ends in parallel, with the fingers                                     1.80      2.23
 set RGATE(m1)   1.80   ;# ohm a side, typical sheet values
 
-# ---- M2 gate count, ohm a side, to the vcas join (4 segments of 8 fingers) ------------------
+# ---- M2 gate count, ohm a side, to the vcas join (4 segments of 8 fingers) -------------------
 #   element                             geometry                        typical  res-high
 #   finger poly, both ends fed: R/12    16.7 sq, 8 in parallel             8.37      9.29
 #   finger ends as M1's, 8 in parallel  each side of the row              12.13     16.04
 #   via1 22 a bar; strap 1.1 wide, fed  from the riser end                 0.50      0.87
 #   riser (metal2) between the straps   3.8 x 1.4                          0.34      0.38
 #   ends in parallel, with the fingers                                    14.77     17.84
-#   riser to the track, via2 3, track   metal3 0.8 wide, 6-55 um        3.4-6.6   6.1-9.7
+#   riser to the track, via2 3, track   metal3 0.8 wide, 6-56 um        3.4-6.6   6.1-9.8
 #   (metal3), via2 2 at the join
-#   four segments in parallel                                              4.92      6.43
-set RGATE(m2)   4.92   ;# ohm a side, typical sheet values
+#   four segments in parallel                                              4.93      6.44
+set RGATE(m2)   4.93   ;# ohm a side, typical sheet values
 
 #             from the pair centre
 set dx_a       5.445  ;# M1 segments
@@ -466,8 +478,9 @@ foreach {cx tag ks trk} $pairs {
         set xa [expr {$cx + $sg*$dx_a}]
         set x2 [expr {$cx + $sg*$dx_2}]
         set xd [expr {$cx + $sg*$dx_d}]
-        set u1 [unit m1$tag$k $D(m1) $xa $y_m1 [list g$tag rf$tag d$tag$k] [expr {$sg > 0}]]
-        set u2 [unit m2$tag$k $D(m2) $x2 $y_m2 [list vcas d$tag$k out$tag] 1]
+        set hv1 [expr {$sg > 0 ? {-50 +50} : {+50 -50}}]
+        set u1 [unit m1$tag$k $D(m1) $xa $y_m1 [list g$tag rf$tag d$tag$k] [expr {$sg > 0}] $hv1]
+        set u2 [unit m2$tag$k $D(m2) $x2 $y_m2 [list vcas d$tag$k out$tag] 1 {-50 +50}]
         unit m1d$nd $D(m1d) $xd $y_m1 {dummy vss}
         unit m2d$nd $D(m2d) $xd $y_m2 {dummy vss}
         incr nd
