@@ -177,32 +177,32 @@ C {devices/lab_pin.sym} 380 1200 0 0 {name=l209 lab=qa}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l210 lab=qb}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l212 lab=vss}
-T {QB's current mirrored into vbq, where MQC draws 30.5 uA from vbn (W 12.2):
-the replica MJD carries what is left, max(0, 30.5 uA - I(QB)), about 1.6 uA at tt,
-15 uA at ff_cold, none when hot} 600 1110 0 0 0.15 0.15 {}
+T {QB's current mirrored 1:1.67 into vbq, where MQC draws 51 uA from vbn (W 20.3):
+the replica MJD carries what is left, max(0, 51 uA - 1.67 I(QB)), a few uA at tt,
+about 26 uA at ff_cold, none when hot} 600 1110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MQP1 W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l213 lab=qb}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l214 lab=vdd}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l215 lab=qb}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l216 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MQP2 W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MQP2 W=26.7 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l217 lab=qb}
 C {devices/lab_pin.sym} 820 1170 0 0 {name=l218 lab=vdd}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l219 lab=vbq}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l220 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MQC W=12.2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MQC W=20.3 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l221 lab=vbn}
 C {devices/lab_pin.sym} 1020 1170 0 0 {name=l222 lab=vbq}
 C {devices/lab_pin.sym} 1020 1230 0 0 {name=l223 lab=vss}
 C {devices/lab_pin.sym} 1020 1200 0 0 {name=l224 lab=vss}
-T {Injector replica: 1/50 of MJP/MJN (W 1, L 0.5) over 17 k, so the LNA's injectors
+T {Injector replica: 1/30 of MJP/MJN (W 0.42, L 0.15) over 10 k, so the LNA's injectors
 sit at the same current density; MSQ holds vbq at vdd with en = 0} 0 1310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MJD W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MJD W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l225 lab=vbq}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l226 lab=jd}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l227 lab=vbq}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l228 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 200 1400 0 0 {name=RJD W=1 L=51 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1400 0 0 {name=RJD W=1 L=30.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1370 0 0 {name=l229 lab=vdd}
 C {devices/lab_pin.sym} 200 1430 0 0 {name=l230 lab=jd}
 C {devices/lab_pin.sym} 180 1400 0 0 {name=l231 lab=vss}

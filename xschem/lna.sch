@@ -133,16 +133,23 @@ C {devices/lab_pin.sym} 600 170 0 0 {name=l28 lab=rfn}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l29 lab=sn}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=vss}
 
-T {CCC: about 5 pF in four 25 um units, about 55 x Cgs of M1, so the opposite input drives M1's gate
-fully (the gm boost: 2 pF read 0.1 dB more noise figure at ss, 85 C, res low); top
-plate on the RF pin, so the bottom plate's substrate capacitance sits on the
-gate} 0 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l31 lab=rfp}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l32 lab=gn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 200 370 0 0 {name=l33 lab=rfn}
-C {devices/lab_pin.sym} 200 430 0 0 {name=l34 lab=gp}
+T {CCC: about 5 pF a side, about 55 x Cgs of M1, so the opposite input drives M1's gate fully
+(2 pF read 0.1 dB more noise figure at ss, 85 C, res low); each a stack of a cap_mim_m3_1 and a
+cap_mim_m3_2 on one metal4 plate (two 25 um units): the gate on the shared metal4, the RF pin
+on metal3 and metal5, so no plate of the gate faces the substrate (50 fF on a gate costs
+0.06 dB at ss_hot) and the footprint halves} 0 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l31 lab=gn}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l32 lab=rfp}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 100 400 0 0 {name=CCP2 model=cap_mim_m3_2 W=25 L=25 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 100 370 0 0 {name=l301 lab=rfp}
+C {devices/lab_pin.sym} 100 430 0 0 {name=l302 lab=gn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 200 370 0 0 {name=l33 lab=gp}
+C {devices/lab_pin.sym} 200 430 0 0 {name=l34 lab=rfn}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 300 400 0 0 {name=CCN2 model=cap_mim_m3_2 W=25 L=25 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 300 370 0 0 {name=l303 lab=rfn}
+C {devices/lab_pin.sym} 300 430 0 0 {name=l304 lab=gp}
 T {M1 gate feeds: 2.5 k from cmg; with the 5 pF CCC the gate pole stays near 13 MHz for the CMFB;
 negligible RF loss against the CCC} 400 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RGP W=1 L=6.75 model=res_high_po spiceprefix=X mult=1}
@@ -271,20 +278,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1000 0 0 {name=CD model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 1400 970 0 0 {name=l111 lab=vcas}
 C {devices/lab_pin.sym} 1400 1030 0 0 {name=l112 lab=vss}
 
-T {Injector: PMOS from vdd into each input, mirrored 1:50 from the bias leaf's vbq replica;
+T {Injector: PMOS from vdd into each input, mirrored 1:30 from the bias leaf's vbq replica;
 it returns at cold and fast corners the share of the ID1 current that M1 does not need
-(about 0.8 mA at ff_cold, off when hot): gm1 within 19-23 mS over the corners} 0 1110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MJP W=50 L=0.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+(about 0.8 mA at ff_cold, off when hot): gm1 within 19-23 mS over the corners; W 12.6, L 0.15
+(6 fingers): its drain adds about 5 fF to the input, W 50 at L 0.5 cost 0.012 dB at ss_hot} 0 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MJP W=12.6 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l265 lab=vbq}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l266 lab=jsp}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l267 lab=rfp}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l268 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MJN W=50 L=0.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MJN W=12.6 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l269 lab=vbq}
 C {devices/lab_pin.sym} 220 1170 0 0 {name=l270 lab=jsn}
 C {devices/lab_pin.sym} 220 1230 0 0 {name=l271 lab=rfn}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l272 lab=vdd}
-T {Injector degeneration: about 340 ohm, 1/50 of the replica's, so its noise
+T {Injector degeneration: about 340 ohm, 1/30 of the replica's, so its noise
 stays under the ID1 resistor's; 0.27 V at 0.8 mA} 400 1110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RJP W=5.73 L=4.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1170 0 0 {name=l273 lab=vdd}
