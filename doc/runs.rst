@@ -246,3 +246,36 @@ Merged fingers -- the circuit of runs 7-14, ``make extract`` (``layout/merge.py`
    merged 71.3 s (and 75.2, 71.8, 70.8 s for the nf form), runs side by side on a shared machine.
    Not run: the whole ``signoff run signoff/hunrx.toml``, conv's other corners, band edges and
    samples, the model bench and startup, fbloop's mismatch samples.
+
+CPU table, the circuit of runs 7-14 -- commit 5dcc418 (run 11's circuit, benches and model with
+   ``rusage time`` at the end of every deck), ``signoff run signoff/hunrx.toml -j 6`` beside
+   other work on the 8 cores, 44 min 5 s wall, 244 CPU-min of user time; its model bench ran
+   without scipy and is taken from ``signoff sim signoff/hunrx.toml model`` at the five corners
+   (-j 2, 15 min wall), its two faults from the fault stage of ``signoff run ... --only
+   faults`` (the faults' own run folders; the stage's clean rerun of every row was stopped)
+   ngspice's analysis seconds (``Total analysis time``, summed by ``benches/cputable.py``) per
+   bench and corner; conv's tt column holds band 0, the 14 band edges and the 4 mismatch
+   samples, fbloop's the 10 samples, startup's ff_cold its 1.62 V, 85 C variant:
+
+   ==========================  ======  =======  =======  =======  =======  ==========  =======
+   bench                       runs    tt       ss_hot   ss_cold  ff_cold  ss_hot_low  total
+   ==========================  ======  =======  =======  =======  =======  ==========  =======
+   conv                        75      2884     1744     1635     1874     2039        10177
+   startup                     6       726      615      686      1436     677         4139
+   model                       5       324      303      312      344      240         1525
+   fbloop                      15      408      32       35       32       29          535
+   tune                        5       16       15       17       17       17          81
+   tiastab                     5       14       14       17       16       13          75
+   lnacm                       5       4        4        4        4        4           20
+   lnanoise                    2       -        4        -        -        2           6
+   model (tia_rf_width)        5       320      348      274      294      267         1503
+   fbloop (mp_mirror_ratio)    1       38       -        -        -        -           38
+   ==========================  ======  =======  =======  =======  =======  ==========  =======
+   all                         124                                                     18099
+   ==========================  ======  =======  =======  =======  =======  ==========  =======
+
+   302 CPU-min of ngspice analysis in signoff/hunrx.toml alone, against the 240 that 30 minutes
+   on 8 cores hold: conv 170 (56 %), startup 69 (23 %), the model and its fault 50 (17 %).  The
+   model's own decks at tt: mixtone (mixer and TIAs, four 92-cycle segments) 193 s, ports 21 s,
+   the seven lnatone runs 110 s.  signoff/tank.toml's tune runs take about 1 CPU-min
+   and signoff/lna.toml's lnacm under 1.
