@@ -5,12 +5,11 @@
 # ---- floor plan (um; x0 is the mirror axis) --------------------------------------------------
 set x0        92.0    ;# mirror axis
 set cellw    184.0    ;# cell width
-set cellh    184.5    ;# cell height
-set y_cc0    116.7    ;# CCC lower unit row centre
-set y_cc1    143.3    ;# CCC upper unit row centre
-set y_at     156.0    ;# top edge of the CCC bottom plates
-set y_m1     164.5    ;# M1 row centre, 8.5 over the CCC plates
-set y_m2     169.9    ;# M2 (cascode) row centre
+set cellh    159.6    ;# cell height
+set y_cc     116.9    ;# CCC row, capacitor centres
+set y_m1     139.6    ;# M1 row centre
+set y_m2     145.0    ;# M2 (cascode) row centre
+set y_at     131.1    ;# M1 ring reference, 8.5 under the M1 row
 set y_mj      91.0    ;# injector row centre
 set y_mp      77.5    ;# MP pair row centre
 set y_rd      62.5    ;# ID1 resistor row centre
@@ -23,8 +22,8 @@ set D(m1d)  {nfet_01v8            2.0   0.15    2}   ;# M1 row dummies
 set D(m2)   {nfet_01v8_lvt        2.5   0.15    8}   ;# M2: four segments a side, W 20 each
 set D(m2d)  {nfet_01v8_lvt        2.5   0.15    2}   ;# M2 row dummies
 set D(mp)   {pfet_01v8            2.5   0.25    2}   ;# MP: two units a side, W 10 nf 4
-set D(mj)   {pfet_01v8            2.5   0.5    20}   ;# injectors, W 50
-set D(mjd)  {pfet_01v8            2.5   0.5     2}   ;# injector row dummies
+set D(mj)   {pfet_01v8            2.1   0.15    6}   ;# injectors, W 12.6
+set D(mjd)  {pfet_01v8            2.1   0.15    2}   ;# injector row dummies
 set D(mi)   {nfet_01v8           10.0   0.15    2}   ;# ID1 switch: two units a side, W 40 nf 4
 set D(mt)   {pfet_01v8            8.0   1.0     1}   ;# CMFB tail
 set D(ma)   {pfet_01v8_lvt        2.0   1.0     1}   ;# CMFB pair: two units a side, W 4
@@ -42,7 +41,7 @@ set R(rg)   {res_high_po_0p69     1.0   6.75}       ;# M1 gate feed
 set R(rmp)  {res_high_po_0p69     1.0  54.0 }       ;# MP gate bias
 set R(rs)   {res_high_po_0p69     1.0  27.0 }       ;# CMFB sense
 #             w      l     (MIM units)
-set C(ccc)  {25.0   25.0}                           ;# cross-coupling caps, four units each
+set C(ccc)  {25.0   25.0}                           ;# cross-coupling caps, two stacked units each
 set C(cmp)  {16.0   16.0}                           ;# MP gate coupling
 set C(cc)   {25.0   25.0}                           ;# CMFB Miller
 set C(cd)   {22.0   22.0}                           ;# cascode-gate decoupling
@@ -119,6 +118,26 @@ proc mim {name spec cx cy {flip 0}} {
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
     place $name $cx $cy
     if {$flip} { select cell $name; sideways; select clear }
+}
+# stacked MIM unit centred on its plates at (cx, cy): a cap_mim_m3_1 (metal3 under, metal4 over)
+# and a cap_mim_m3_2 (metal4 under, metal5 over) sharing the metal4 plate.  sr is the side (+1
+# right) of the m3_1 contact strip, the m3_2 strip on the other.  The m3_1 strip stands 1.4 off
+# its plate so that its metal4 clears the m3_2 plate by 1.34 (cap2m.11).
+#              strip offset  bbox centre from the plate centre
+set mim_es     1.4
+set mim_d1     [expr {($mim_es + 0.26) / 2.0}]
+set mim_d2     1.4
+proc stacked {name spec cx cy sr} {
+    global mim_es mim_d1 mim_d2
+    lassign $spec w l
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}a w $w l $l end_spacing $mim_es
+    place ${name}a [expr {$cx + $sr*$mim_d1}] $cy
+    if {$sr < 0} { select cell ${name}a; sideways; select clear }
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 ${name}b w $w l $l
+    place ${name}b [expr {$cx - $sr*$mim_d2}] $cy
+    if {$sr > 0} { select cell ${name}b; sideways; select clear }
 }
 
 # ---- MOS unit geometry -----------------------------------------------------------------------
@@ -356,8 +375,6 @@ proc pin {name layer x y} {
 }
 
 # ---- start -----------------------------------------------------------------------------------
-
-# ---- start -----------------------------------------------------------------------------------
 tech unlock *
 units internal
 snap internal
@@ -365,65 +382,82 @@ drc off
 cellname rename (UNNAMED) lna
 load lna
 
-# ---- CCCs: four columns of two units, gp gn gn gp; no metal under them -----------------------
-# Outer columns CCN (top plate rfn, bottom plate gp) under the P pairs of M1, inner columns CCP
-# (rfp, gn) under the N pairs: each gate takes its CCC straight up.  Strips face out; each
-# column's top plates join between its rows and carry its RF net across the array.
-set cc_ax      6.0    ;# gap between the inner columns at the axis
-set cc_sp      2.4    ;# gap between the columns of one side (gp to gn)
-set cc_m3     13.43   ;# unit half size, metal3 bottom plate (x)
-set cc_m3y    12.7    ;# unit half size, metal3 bottom plate (y)
-set cc_tp     12.305  ;# top plate edge from the unit centre (y)
-set xt_cci [expr {$cc_ax/2.0 + $cc_m3}]
-set xt_cco [expr {$xt_cci + 2*$cc_m3 + $cc_sp}]
+# ---- CCCs: one row of stacked units, gp gn gn gp ---------------------------------------------
+# Each unit a cap_mim_m3_1 and a cap_mim_m3_2 on one footprint: the gate on the shared metal4,
+# the RF net on metal3 under it and metal5 over it, so no gate plate faces the substrate.  Outer
+# units CCN (gp, rfn) under the P pairs of M1, inner units CCP (gn, rfp) under the N pairs: each
+# gate takes its unit straight up.  The inner m3_2 strips (gn) meet at the axis; the metal3
+# strips (RF) of one side face each other; metal3 joins metal5 through them on each unit.
+set xt_cci    16.0    ;# inner unit centres (their gate strips 0.6 apart at the axis)
+set xt_cco    46.72   ;# outer unit centres, 2.0 between the RF strips
+set cc_h      12.5    ;# plate half size
+set cc_m4     12.9    ;# gate metal4 half size (longer on its strip's side)
+set cc_st     [expr {$cc_h + 0.2 + $mim_es}]    ;# RF strip centre from the plate centre
+#             unit rows of metal3 to metal5 joins on the RF strips (from the row centre)
+set cc_ji     {-8.0 0.0 8.0}                    ;# inner units
+set cc_jo     {-4.0 4.0}                        ;# outer units
 foreach sg {-1 1} s {l r} {
-    foreach xt [list $xt_cci $xt_cco] tag {p n} {
+    foreach xt [list $xt_cci $xt_cco] tag {p n} sr [list $sg [expr {-$sg}]] \
+            js [list $cc_ji $cc_jo] {
         set xc [expr {$x0 + $sg*$xt}]
-        foreach y [list $y_cc0 $y_cc1] r {0 1} { mim cc$tag$s$r $C(ccc) $xc $y [expr {$sg < 0}] }
-        rect metal4 [expr {$xc-4.0}] [expr {$y_cc0+$cc_tp}] [expr {$xc+4.0}] [expr {$y_cc1-$cc_tp}]
+        stacked cc$tag$s $C(ccc) $xc $y_cc $sr
+        # metal3 to metal5: via4 pads on the strip's metal4, metal5 over to the top plate
+        set xs [expr {$xc + $sr*$cc_st}]
+        foreach dy $js {
+            set y [expr {$y_cc + $dy}]
+            rect metal4 [expr {$xs - $sr*0.24}] [expr {$y-0.59}] [expr {$xs + $sr*0.94}] \
+                [expr {$y+0.59}]
+            via 4 [expr {$xs + $sr*0.35}] $y
+            rect metal5 [expr {$xc + $sr*12.0}] [expr {$y-0.8}] [expr {$xs + $sr*1.15}] \
+                [expr {$y+0.8}]
+        }
     }
-    set xo [expr {$x0 + $sg*$xt_cco}]
-    rect metal3 [expr {$xo-$cc_m3}] [expr {$y_cc0-$cc_m3y}] [expr {$xo+$cc_m3}] \
-        [expr {$y_cc1+$cc_m3y}]
 }
-foreach sg {-1 1} {
-    set xi [expr {$x0 + $sg*$xt_cci}]
-    rect metal3 [expr {$xi-$cc_m3}] [expr {$y_cc0-$cc_m3y}] [expr {$xi+$cc_m3}] \
-        [expr {$y_cc1+$cc_m3y}]
-}
-# the two gn plates joined across the axis between the rows only (less plate to substrate)
-hw metal3 [expr {($y_cc0+$y_cc1)/2.0}] [expr {$x0-$xt_cci}] [expr {$x0+$xt_cci}] 2.0
+# gn: the inner gate strips joined across the axis
+rect metal4 [expr {$x0-0.5}] [expr {$y_cc-$cc_m4}] [expr {$x0+0.5}] [expr {$y_cc+$cc_m4}]
+rect metal5 [expr {$x0-0.5}] [expr {$y_cc-$cc_m4-0.005}] [expr {$x0+0.5}] \
+    [expr {$y_cc+$cc_m4+0.005}]
 
 # ---- RF lines: rfp on metal4, rfn on metal5 --------------------------------------------------
-# Over the array both run from their pins to the M1 sources and the top plates (rfn through
-# two via4 a column onto metal5 over its own plates).  Under it the left inner column feeds the
-# rfp spine, and rfn comes from the right outer column to its spine; the gp halves join there.
-set y_fp     [expr {$y_at + 1.6}]    ;# rfp over the array, from its pin (1.2 wide)
-set y_fn     [expr {$y_at + 3.6}]    ;# rfn over the array, from its pin
+# Over the array both run from their pins to the M1 sources; the inner RF strips rise to the
+# rfp line, the outer top plates to the rfn line.  Under it the left inner top plate feeds the
+# rfp spine, and rfn comes from the right outer top plate to its spine; the gp halves join there.
+set y_fp     [expr {$y_at + 1.95}]   ;# rfp over the array, from its pin (1.2 wide)
+set y_fn     [expr {$y_at + 3.45}]   ;# rfn over the array, from its pin
 set y_ln      97.8    ;# rfn under the array, to the ID1 spine
 set y_gpj    102.0    ;# gp halves joined under the array (metal2)
+set y_lk     [expr {$y_cc + $cc_h + 2.05}]  ;# gate links onto their plate (9 via3), 1.34 off capm
+set y_lb     [expr {$y_cc - $cc_h - 1.7}]   ;# the same under the array
+set dx_tf      6.0    ;# outer top plates up to the rfn line, toward the axis
 hw metal4 $y_fp 0.0 [expr {$x0+50.5}] 1.2
-hw metal5 $y_fn [expr {$x0-50.5}] $cellw 1.6
-hw metal5 $y_ln [expr {$x0+10.5}] [expr {$x0+$xt_cco+2.2}] $w_rf
+hw metal5 $y_fn [expr {$x0-$xt_cco+$dx_tf-0.8}] $cellw 1.6
+hw metal5 $y_ln [expr {$x0+10.5}] [expr {$x0+$xt_cco+0.8}] $w_rf
 foreach sg {-1 1} {
     set xi [expr {$x0 + $sg*$xt_cci}]
     set xo [expr {$x0 + $sg*$xt_cco}]
-    rect metal4 [expr {$xi-4.0}] [expr {$y_cc1+$cc_tp-0.5}] [expr {$xi+4.0}] [expr {$y_fp+0.6}]
-    foreach d {-1.5 1.5} { via 4 [expr {$xo+$d}] [expr {($y_cc0+$y_cc1)/2.0}] }
-    vw metal5 $xo [expr {$sg < 0 ? $y_cc0 : $y_ln-1.0}] [expr {$y_fn+0.8}] 4.4
-    vw metal3 $xo [expr {$y_gpj-0.3}] [expr {$y_cc0-$cc_m3y+0.3}] 1.0
+    vw metal4 [expr {$xi + $sg*($cc_st+0.06)}] [expr {$y_cc+$cc_h}] [expr {$y_fp+0.6}] 0.6
+    vw metal5 [expr {$xo - $sg*$dx_tf}] [expr {$y_cc+$cc_h-0.5}] [expr {$y_fn+0.8}] 1.6
+    # gp: the outer gate plate down to the join line
+    vw metal4 $xo [expr {$y_cc-$cc_h}] [expr {$y_lb-0.3}] 1.0
+    via 3 $xo $y_lb 0.78 0.38
+    vw metal3 $xo [expr {$y_gpj-0.3}] [expr {$y_lb+0.3}] 1.0
     via 2 $xo $y_gpj 0.5 0.32
 }
 hw metal2 $y_gpj [expr {$x0-$xt_cco}] [expr {$x0+$xt_cco}] 0.3
+# rfn: the right outer top plate down to its line
+set xo [expr {$x0+$xt_cco}]
+vw metal5 $xo [expr {$y_ln-1.0}] [expr {$y_cc-$cc_h+0.5}] 1.6
+# rfp: the left inner top plate down to its spine
+set xs [expr {$x0-12.0}]
+vw metal5 $xs [expr {$y_lb-0.8}] [expr {$y_cc-$cc_h+0.5}] 1.6
+via 4 $xs [expr {$y_lb-0.5}]
 
-set xi [expr {$x0-$xt_cci}]
-rect metal4 [expr {$xi-4.0}] [expr {$y_ln-1.0}] [expr {$xi+4.0}] [expr {$y_cc0-$cc_tp+0.5}]
-
-# ---- core: M1 and M2 in pairs over the CCC columns, P P N N | N N P P ------------------------
+# ---- core: M1 and M2 in pairs over the CCC units, P P N N | N N P P --------------------------
 # Each M1 segment has its M2 straight above it, left-aligned, and beside that M2 the slot of a
 # steering cascode on the same dpK.  Source and drain stripes carry metal1 only on the half
 # under their strap (dpK and the outputs above, rf below), so they face each other on li only.
-# Per pair, three metal3 links take the gate from the CCC plate to the bottom and top straps.
+# Per pair, three metal3 links take the gate from the CCC's metal4 plate (via3 on a tab of it,
+# 1.34 over the capm) to the bottom and top straps.
 # Each M2 segment's straps rise on metal2 to its own track (metal3); the eight tracks meet vcas
 # on a metal2 bar at the axis.
 
@@ -436,11 +470,13 @@ rect metal4 [expr {$xi-4.0}] [expr {$y_ln-1.0}] [expr {$xi+4.0}] [expr {$y_cc0-$
 #               li, metal1              0.1 sq, 0.2 sq                     1.25      1.43
 #   fingers, 60 in parallel             R/12 term                         0.893     0.991
 #   ends, 60 in parallel                each side of the row              1.617     2.138
-#   feed, bottom ends                   42 via1 a bar, strap 1.1 wide,    0.187     0.328
-#                                       6 via2 a link, 6 links 4.6 sq
-#   feed, top ends                      the same, links 6.8 sq            0.204     0.347
-#   ends in parallel, with the fingers                                     1.80      2.23
-set RGATE(m1)   1.80   ;# ohm a side, typical sheet values
+#   feed, bottom ends                   42 via1 a bar, strap 1.1 wide,    0.185     0.326
+#                                       6 via2 a link, 6 links 4.3 sq
+#   feed, top ends                      the same, links 6.5 sq            0.202     0.345
+#   links onto the CCC's metal4         9 via3 a link, 6 links            0.063     0.123
+#   ends in parallel, with the fingers, in series with the via3            1.86      2.35
+set RGATE(m1)   1.86   ;# ohm a side, typical sheet values
+set RGATE_HI(m1)   2.35   ;# ohm a side, res-high sheet values
 
 # ---- M2 gate count, ohm a side, to the vcas join (4 segments of 8 fingers) -------------------
 #   element                             geometry                        typical  res-high
@@ -453,6 +489,7 @@ set RGATE(m1)   1.80   ;# ohm a side, typical sheet values
 #   (metal3), via2 2 at the join
 #   four segments in parallel                                              4.93      6.44
 set RGATE(m2)   4.93   ;# ohm a side, typical sheet values
+set RGATE_HI(m2)   6.44   ;# ohm a side, res-high sheet values
 
 #             from the pair centre
 set dx_a       5.445  ;# M1 segments
@@ -464,7 +501,8 @@ set dx_s       3.5    ;# M1 source risers (metal4)
 set y_tk [expr {$y_m2 + 4.0}]   ;# lowest vcas track (metal3), 1.2 apart
 set y_on [expr {$y_m2 + 10.6}]  ;# outn (metal4, to metal5 for the flank)
 set y_op [expr {$cellh - 0.8}]  ;# outp (metal5)
-set xt_fl     61.4    ;# outp/outn down the flanks to the CMP top plates (metal3)
+set xt_fl     63.5    ;# outp/outn down the flanks to the CMP top plates (metal3)
+set xt_rg1    60.8    ;# M1 and M2 ring, outer edge
 #            centre                    side segments tracks
 set pairs [list \
     [expr {$x0-$xt_cco}] p {0 1} {3 2} \
@@ -537,10 +575,12 @@ foreach {cx tag ks trk} $pairs {
         }
     }
     foreach x [list [expr {$cx-$dx_l}] $cx [expr {$cx+$dx_l}]] {
-        vw metal3 $x [expr {$y_at-0.5}] [expr {$y_m1+2.2}] 1.5
+        vw metal3 $x [expr {$y_lk-0.7}] [expr {$y_m1+2.2}] 1.5
+        via 3 $x $y_lk 1.28 1.18
+        vw metal4 $x [expr {$y_cc+$cc_h}] [expr {$y_lk+0.7}] 1.5
     }
 }
-ring p [expr {$x0-59.6}] [expr {$y_at+4.9}] [expr {$x0+59.6}] [expr {$y_m2+3.4}]
+ring p [expr {$x0-$xt_rg1}] [expr {$y_at+4.9}] [expr {$x0+$xt_rg1}] [expr {$y_m2+3.4}]
 # vcas: the tracks meet here, fed from the en buffer on the highest one
 set y_tv [expr {$y_tk + 4.8}]
 vw metal2 $x0 [expr {$y_tk-0.45}] [expr {$y_tv+0.45}] 3.0
@@ -574,6 +614,7 @@ foreach sg {-1 1} y [list $y_op $y_on] {
 #   gate vertical to the CMP plate      metal3, 10 sq                      0.48      0.54
 #   total                                                                  24.7      32.2
 set RGATE(mp)   24.7   ;# ohm a side, typical sheet values
+set RGATE_HI(mp)   32.2   ;# ohm a side, res-high sheet values
 
 set xt_mg      8.5    ;# mgp/mgn verticals (metal3)
 set xt_sp     12.0    ;# rfp/rfn spines (metal4) down to the ID1 resistors
@@ -686,7 +727,7 @@ foreach sg {-1 1} {
     hw metal1 $rd_bot [expr {$x0+$sg*19.25}] $xo 1.5
 }
 # spines from the RF lines under the array down to the ID1 resistors
-vw metal4 [expr {$x0-$xt_sp}] [expr {$rd_top-0.3}] [expr {$y_ln}] 3.0
+vw metal4 [expr {$x0-$xt_sp}] [expr {$rd_top-0.3}] [expr {$y_lb-0.5}] 3.0
 vw metal4 [expr {$x0+$xt_sp}] [expr {$rd_top-0.3}] [expr {$y_ln+0.59}] 3.0
 via 4 [expr {$x0+$xt_sp}] $y_ln
 
@@ -705,8 +746,10 @@ foreach un [list $u_jp $u_jn] n {jsp jsn} f {rfp rfn} sg {-1 1} {
     set xr [expr {$x0 + $sg*$xt_rj}]
     sdstrap [list $un] $n [expr {$y_mj+0.3}] [expr {$y_mj+0.9}] \
         [expr {min($l, $xr)}] [expr {max($r, $xr)}]
-    sdstrap [list $un] $f [expr {$y_mj-0.9}] [expr {$y_mj-0.3}] $l $r
-    stack [expr {$x0 + $sg*$xt_sp}] [expr {$y_mj-0.6}] 2 4 2.4 0.32
+    set xs [expr {$x0 + $sg*$xt_sp}]
+    sdstrap [list $un] $f [expr {$y_mj-0.9}] [expr {$y_mj-0.3}] \
+        [expr {min($l, $xs-1.4)}] [expr {max($r, $xs+1.4)}]
+    stack $xs [expr {$y_mj-0.6}] 2 4 2.4 0.32
     # RJ: top head on the source strap, bottom head to the ring (vdd)
     set hj [expr {[lindex $R(rj) 2]/2.0 + 1.0}]
     res rj[string index $n 2] $R(rj) $xr $y_mj
@@ -767,7 +810,9 @@ foreach sg {-1 1} tag {p n} {
     } else {
         vw metal3 $x [expr {$y_rg+$hg}] [expr {$y_gpj+0.25}] 0.5
         hw metal3 $y_gpj $x [expr {$x0-19.75}] 0.5
-        vw metal3 [expr {$x0-20.0}] [expr {$y_gpj-0.25}] [expr {$y_cc0-$cc_m3y+0.5}] 0.5
+        vw metal3 [expr {$x0-20.0}] [expr {$y_gpj-0.25}] [expr {$y_lb+0.3}] 0.6
+        via 3 [expr {$x0-20.0}] $y_lb 0.38 0.38
+        vw metal4 [expr {$x0-20.0}] [expr {$y_lb-0.3}] [expr {$y_cc-$cc_h}] 0.6
     }
     # RS: top head to the RF line under the array, bottom head (cms) to channel C
     set x [expr {$x0 + $sg*$xt_rs}]
@@ -936,13 +981,13 @@ hw metal2 1.8 $x_cj $x_vdd 0.6
 vw metal3 [expr {$x0+$xt_vq}] 0.0 [expr {$y_mj+2.55}] 1.0
 
 # ---- en inverters (two columns: NMOS below, PMOS above) and CD -------------------------------
-set x_i1     157.0    ;# first inverter column (en -> enb)
-set x_i2     165.0    ;# second inverter column (enb -> vcas)
-set y_in     143.0    ;# NMOS row
-set y_ip     153.0    ;# PMOS row
-set x_cd     168.0    ;# CD centre, clear of the outn flank line
-set y_cd     172.7
-set y_ien    141.0    ;# en into the first column (metal3)
+set x_i1     160.5    ;# first inverter column (en -> enb)
+set x_i2     168.5    ;# second inverter column (enb -> vcas)
+set y_in     118.1    ;# NMOS row
+set y_ip     128.1    ;# PMOS row
+set x_cd     170.0    ;# CD centre, clear of the outn flank line
+set y_cd     147.8
+set y_ien    116.1    ;# en into the first column (metal3)
 
 mos mi1n $D(mi1n) $x_i1 $y_in
 mos mi2n $D(mi2n) $x_i2 $y_in
@@ -952,21 +997,21 @@ set u1n [mkunit mi1n $D(mi1n) $x_i1 $y_in {en vss enb}]
 set u2n [mkunit mi2n $D(mi2n) $x_i2 $y_in {enb vss vcas}]
 set u1p [mkunit mi1p $D(mi1p) $x_i1 $y_ip {en vdd enb}]
 set u2p [mkunit mi2p $D(mi2p) $x_i2 $y_ip {enb vdd vcas}]
-set in_ring [list 153.0 [expr {$y_in-4.5}] 169.0 [expr {$y_in+4.0}]]
-set ip_ring [list 153.0 [expr {$y_ip-4.3}] 169.0 [expr {$y_ip+3.6}]]
+set in_ring [list 156.5 [expr {$y_in-4.5}] 172.5 [expr {$y_in+4.0}]]
+set ip_ring [list 156.5 [expr {$y_ip-4.3}] 172.5 [expr {$y_ip+3.6}]]
 set xg1 [expr {$x_i1-1.5}]
 set xo1 [expr {$x_i1+1.5}]
 set xg2 [expr {$x_i2-1.5}]
 set xo2 [expr {$x_i2+1.5}]
 #                unit  net    y0     y1     x0              x1
 foreach {un n a b xa xb} [list \
-    $u1n vss  -0.45 -0.07 153.25 [ur $u1n] \
+    $u1n vss  -0.45 -0.07 156.75 [ur $u1n] \
     $u1n enb   0.07  0.45 [ul $u1n] [expr {$xo1+0.5}] \
-    $u2n vss  -0.95 -0.5  [ul $u2n] 168.75 \
+    $u2n vss  -0.95 -0.5  [ul $u2n] 172.25 \
     $u2n vcas  0.5   0.95 [ul $u2n] [expr {$xo2+0.5}] \
-    $u1p vdd   0.5   0.95 153.25 [ur $u1p] \
+    $u1p vdd   0.5   0.95 156.75 [ur $u1p] \
     $u1p enb  -0.95 -0.5  [ul $u1p] [expr {$xo1+0.5}] \
-    $u2p vdd   1.0   1.8  [ul $u2p] 168.75 \
+    $u2p vdd   1.0   1.8  [ul $u2p] 172.25 \
     $u2p vcas -1.8  -1.0  [ul $u2p] [expr {$xo2+0.5}]] {
     set yc [dict get $un cy]
     sdstrap [list $un] $n [expr {$yc+$a}] [expr {$yc+$b}] $xa $xb
@@ -983,8 +1028,8 @@ foreach un [list $u1n $u2n] { bar $un bottom }
 foreach un [list $u1p $u2p] { bar $un top }
 ring p {*}$in_ring
 ring n {*}$ip_ring
-foreach {x y} [list 153.25 [expr {$y_in-0.26}] 168.75 [expr {$y_in-0.725}] \
-                    153.25 [expr {$y_ip+0.725}] 168.75 [expr {$y_ip+1.4}]] { via 1 $x $y 0.3 0.3 }
+foreach {x y} [list 156.75 [expr {$y_in-0.26}] 172.25 [expr {$y_in-0.725}] \
+                    156.75 [expr {$y_ip+0.725}] 172.25 [expr {$y_ip+1.4}]] { via 1 $x $y 0.3 0.3 }
 # gates and outputs of each column
 via2s $xg1 [expr {$y_in+1.6}]
 via 2 $xg1 [expr {$y_ip-2.1}] 0.5 0.32
@@ -1010,28 +1055,28 @@ set x_cdv    179.9    ;# CD bottom plate down to the inverter ring (metal3)
 rect metal3 [expr {$x_cd+11.5}] [expr {$y_cd-10.0}] [expr {$x_cdv+0.5}] [expr {$y_cd-9.0}]
 vw metal3 $x_cdv [expr {$y_in+2.0}] [expr {$y_cd-9.0}] 1.0
 via 2 $x_cdv [expr {$y_in+2.0}] 0.5 0.32
-hw metal2 [expr {$y_in+2.0}] 168.75 $x_cdv 0.5
-via 1 168.75 [expr {$y_in+2.0}] 0.3 0.3
+hw metal2 [expr {$y_in+2.0}] 172.25 $x_cdv 0.5
+via 1 172.25 [expr {$y_in+2.0}] 0.3 0.3
 # en from its pin
 hw metal3 $y_ien $xg1 $x_ten 1.0
 vw metal3 $x_ten 0.0 [expr {$y_ien+0.5}] 1.0
 
 # ---- power: vss trunk on the left, vdd trunk on the right (metal2) ---------------------------
 vw metal2 $x_vss 0.0 [expr {$y_m1+2.5}] 1.0
-hw metal2 [expr {$y_m1+2.5}] $x_vss [expr {$x0-59.35}] 1.0
-via 1 [expr {$x0-59.35}] [expr {$y_m1+2.5}] 0.3 0.6
+hw metal2 [expr {$y_m1+2.5}] $x_vss [expr {$x0-$xt_rg1+0.25}] 1.0
+via 1 [expr {$x0-$xt_rg1+0.25}] [expr {$y_m1+2.5}] 0.3 0.6
 hw metal2 [expr {$y_mi-2.65}] $x_vss [expr {$x0-25.25}] 1.0
 hw metal2 0.9 $x_vss [expr {$x0+$x_cn}] 1.0
 vw metal2 [expr {$x0+$x_cn}] 0.9 [expr {$y_cn-5.75}] 0.5
 via 1 [expr {$x0+$x_cn}] [expr {$y_cn-5.75}] 0.3 0.3
-set x_vssr   152.6    ;# vss from the core ring down to the inverters
-hw metal2 [expr {$y_at+5.15}] [expr {$x0+59.35}] $x_vssr 0.5
-via 1 [expr {$x0+59.35}] [expr {$y_at+5.15}] 0.3 0.3
+set x_vssr   156.1    ;# vss from the core ring down to the inverters
+hw metal2 [expr {$y_at+5.15}] [expr {$x0+$xt_rg1-0.25}] $x_vssr 0.5
+via 1 [expr {$x0+$xt_rg1-0.25}] [expr {$y_at+5.15}] 0.3 0.3
 vw metal2 $x_vssr [expr {$y_in-0.45}] [expr {$y_at+5.4}] 0.5
-hw metal2 [expr {$y_in-0.26}] $x_vssr 153.5 0.38
+hw metal2 [expr {$y_in-0.26}] $x_vssr 157.0 0.38
 vw metal2 $x_vdd 0.0 [expr {$y_ip+0.0}] 1.0
-hw metal2 $y_ip 168.75 $x_vdd 1.0
-via 1 168.75 $y_ip 0.3 0.6
+hw metal2 $y_ip 172.25 $x_vdd 1.0
+via 1 172.25 $y_ip 0.3 0.6
 hw metal2 [expr {$y_mj-1.0}] [expr {$x0+21.25}] $x_vdd 0.5
 via 1 [expr {$x0+21.25}] [expr {$y_mj-1.0}] 0.3 0.3
 hw metal2 [expr {$y_cp+6.25}] [expr {$x0+17.25}] $x_vdd 1.0
