@@ -21,6 +21,9 @@ set D(m1)   {nfet_01v8            2.0   0.15   15}   ;# M1: four segments a side
 set D(m1d)  {nfet_01v8            2.0   0.15    2}   ;# M1 row dummies
 set D(m2)   {nfet_01v8_lvt        2.5   0.15    8}   ;# M2: four segments a side, W 20 each
 set D(m2d)  {nfet_01v8_lvt        2.5   0.15    2}   ;# M2 row dummies
+#             contacts: one licon on each dpK stripe (M1's drains, M2's sources), the rest full
+set K(m1)   {viasrc +30 drain_proc lna_drain dc_h 0.17 dc_y 0.3 dc_m 0.3 dc_t 0.3}
+set K(m2)   {diffcov 8 viasrc 8 drain_proc lna_drain dc_h 2.38 dc_y 0 dc_m 0.55 dc_t 0.725}
 set D(mp)   {pfet_01v8            2.5   0.25    2}   ;# MP: two units a side, W 10 nf 4
 set D(mj)   {pfet_01v8            2.1   0.15    6}   ;# injectors, W 12.6
 set D(mjd)  {pfet_01v8            2.1   0.15    2}   ;# injector row dummies
@@ -84,6 +87,8 @@ proc via {m x y {w 0} {h 0}} {
     crect metal[expr {$m+1}] $x $y [expr {$w+2*$e1}] [expr {$h+2*$e1}]
     crect $cut $x $y $w $h
 }
+# slim via2 on a strap too narrow for the metal2 pad
+proc via2s {x y} { crect via2 $x $y 0.32 0.32; crect metal3 $x $y 0.6 0.6 }
 proc stack {x y lo hi {w 0} {h 0}} {
     for {set m $lo} {$m < $hi} {incr m} { via $m $x $y $w $h }
 }
@@ -96,14 +101,42 @@ proc place {name cx cy} {
     select clear
 }
 # hv: metal1 (and mcon) on the kit's drain and source stripes, "" for full height, or a
-# coverage such as {-50 +50} (drain stripes the top half, source stripes the bottom half)
-proc mos {name spec cx cy {hv ""}} {
+# coverage such as {-50 +50} (drain stripes the top half, source stripes the bottom half);
+# more: further kit parameters; mirror: the device flipped left to right
+proc mos {name spec cx cy {hv ""} {more {}} {mirror 0}} {
     lassign $spec type w l nf
     box 0 0 0 0
-    set extra {}
-    if {$hv ne ""} { set extra [list viadrn [lindex $hv 0] viasrc [lindex $hv 1]] }
+    set extra $more
+    if {$hv ne ""} { lappend extra viadrn [lindex $hv 0] viasrc [lindex $hv 1] }
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 {*}$extra
     place $name $cx $cy
+    if {$mirror} { select cell $name; sideways; select clear }
+}
+# The kit's drain with a contact of its own (its drain_proc): dc_h of licon column (at least
+# one licon) centred dc_y off the finger centre, mcon and metal1 dc_m high centred dc_t off it.
+# A short contact keeps a cascode node's local interconnect off the gates beside it.
+proc lna_drain {parameters} {
+    foreach key [dict keys $parameters] { set $key [dict get $parameters $key] }
+    set he [expr {$nf > 1 ? max($min_effl, $l) / 2.0 : $l / 2.0}]
+    pushbox
+    box move $dside ${he}um
+    box move $dside ${gate_to_diffcont}um
+    if {$dc_m > 0} {
+        pushbox
+        if {$dc_t >= 0} { box move n ${dc_t}um } else { box move s [expr {-$dc_t}]um }
+        set hm [expr {max($dc_m, 0.17) / 2.0}]
+        box grow e 0.085um
+        box grow w 0.085um
+        box grow n ${hm}um
+        box grow s ${hm}um
+        sky130::mcon_draw vert
+        popbox
+    }
+    if {$dc_y >= 0} { box move n ${dc_y}um } else { box move s [expr {-$dc_y}]um }
+    set cext [sky130::draw_contact 0 $dc_h $diff_surround $metal_surround $contact_size \
+        $diff_type $diff_contact_type li vert]
+    popbox
+    return $cext
 }
 # the kit draws only fixed-width high-po resistors; wmax 0 lifts that limit
 proc res {name spec cx cy} {
@@ -218,8 +251,8 @@ proc row {cx cy specs {gap ""}} {
     return $units
 }
 # one unit centred at cx (for rows with uneven gaps)
-proc unit {name spec cx cy nets {flip 0} {hv ""}} {
-    mos $name $spec $cx $cy $hv
+proc unit {name spec cx cy nets {flip 0} {hv ""} {more {}} {mirror 0}} {
+    mos $name $spec $cx $cy $hv $more $mirror
     set un [mkunit $name $spec $cx $cy $nets $flip]
     if {[lindex $nets 0] eq "dummy"} { dummy $un }
     return $un
@@ -454,8 +487,10 @@ via 4 $xs [expr {$y_lb-0.5}]
 
 # ---- core: M1 and M2 in pairs over the CCC units, P P N N | N N P P --------------------------
 # Each M1 segment has its M2 straight above it, left-aligned, and beside that M2 the slot of a
-# steering cascode on the same dpK.  Source and drain stripes carry metal1 only on the half
-# under their strap (dpK and the outputs above, rf below), so they face each other on li only.
+# steering cascode on the same dpK.  Each dpK stripe (M1's drains, M2's sources) has one licon,
+# under its strap near the finger centre; rf and the outputs have full contacts, with metal1
+# only under their straps (rf below the dpK strap in M1, the outputs above it in M2).  The
+# M1 segments left of each pair's centre are drawn mirrored, so dpK is the kit's drain in all.
 # Per pair, three metal3 links take the gate from the CCC's metal4 plate (via3 on a tab of it,
 # 1.34 over the capm) to the bottom and top straps.
 # Each M2 segment's straps rise on metal2 to its own track (metal3); the eight tracks meet vcas
@@ -516,9 +551,9 @@ foreach {cx tag ks trk} $pairs {
         set xa [expr {$cx + $sg*$dx_a}]
         set x2 [expr {$cx + $sg*$dx_2}]
         set xd [expr {$cx + $sg*$dx_d}]
-        set hv1 [expr {$sg > 0 ? {-50 +50} : {+50 -50}}]
-        set u1 [unit m1$tag$k $D(m1) $xa $y_m1 [list g$tag rf$tag d$tag$k] [expr {$sg > 0}] $hv1]
-        set u2 [unit m2$tag$k $D(m2) $x2 $y_m2 [list vcas d$tag$k out$tag] 1 {-50 +50}]
+        set u1 [unit m1$tag$k $D(m1) $xa $y_m1 [list g$tag rf$tag d$tag$k] [expr {$sg > 0}] "" \
+            $K(m1) [expr {$sg < 0}]]
+        set u2 [unit m2$tag$k $D(m2) $x2 $y_m2 [list vcas d$tag$k out$tag] 1 "" $K(m2)]
         unit m1d$nd $D(m1d) $xd $y_m1 {dummy vss}
         unit m2d$nd $D(m2d) $xd $y_m2 {dummy vss}
         incr nd
@@ -527,16 +562,16 @@ foreach {cx tag ks trk} $pairs {
         set r1 [expr {[uright $u1]+0.2}]
         set l2 [expr {[uleft $u2]-0.2}]
         set r2 [expr {[uright $u2]+0.2}]
-        sdstrap [list $u1] d$tag$k [expr {$y_m1+0.25}] [expr {$y_m1+0.75}] $l1 $r1
-        sdstrap [list $u1] rf$tag  [expr {$y_m1-0.75}] [expr {$y_m1-0.25}] $l1 $r1
-        sdstrap [list $u2] d$tag$k [expr {$y_m2-0.95}] [expr {$y_m2-0.35}] $l2 $r2
-        sdstrap [list $u2] out$tag [expr {$y_m2+0.35}] [expr {$y_m2+0.95}] $l2 $r2
-        via 2 $x2 [expr {$y_m1+0.5}] 0.4 0.32
-        via 2 $x2 [expr {$y_m2-0.65}] 0.4 0.32
-        vw metal3 $x2 [expr {$y_m1+0.2}] [expr {$y_m2-0.35}] 0.6
+        sdstrap [list $u1] d$tag$k [expr {$y_m1+0.1}]  [expr {$y_m1+0.5}]  $l1 $r1
+        sdstrap [list $u1] rf$tag  [expr {$y_m1-0.55}] [expr {$y_m1-0.05}] $l1 $r1
+        sdstrap [list $u2] d$tag$k [expr {$y_m2-0.2}]  [expr {$y_m2+0.2}]  $l2 $r2
+        sdstrap [list $u2] out$tag [expr {$y_m2+0.45}] [expr {$y_m2+1.0}]  $l2 $r2
+        via2s $x2 [expr {$y_m1+0.3}]
+        via2s $x2 $y_m2
+        vw metal3 $x2 [expr {$y_m1+0.3}] $y_m2 0.4
         # M1 source down to its RF line
         set xs [expr {$cx + $sg*$dx_s}]
-        stack $xs [expr {$y_m1-0.5}] 2 4 1.0 0.32
+        stack $xs [expr {$y_m1-0.3}] 2 4 1.0 0.32
         if {$tag eq "p"} {
             vw metal4 $xs [expr {$y_fp-0.6}] [expr {$y_m1-0.2}] 0.6
         } else {
@@ -556,11 +591,11 @@ foreach {cx tag ks trk} $pairs {
         via 2 [expr {$x0 + $sa*0.9}] $yt 0.8 0.52
         # M2 drain up to its output line
         set xo [expr {$cx + $sg*$dx_o}]
-        stack $xo [expr {$y_m2+0.65}] 2 4 0.4 0.32
+        stack $xo [expr {$y_m2+0.725}] 2 4 0.4 0.32
         if {$tag eq "n"} {
-            vw metal4 $xo [expr {$y_m2+0.3}] [expr {$y_on+0.8}] 1.0
+            vw metal4 $xo [expr {$y_m2+0.4}] [expr {$y_on+0.8}] 1.0
         } else {
-            vw metal4 $xo [expr {$y_m2+0.3}] [expr {$y_op+0.59}] 1.0
+            vw metal4 $xo [expr {$y_m2+0.4}] [expr {$y_op+0.59}] 1.0
             via 4 $xo $y_op
         }
         # dummies to the ring
@@ -927,8 +962,6 @@ foreach x [list [expr {$x0-17.25}]] { via 1 $x [expr {$y_cp+3.0}] 0.3 0.6 }
 foreach x [list [expr {$x0+$x_cn-8.25}]] { via 1 $x [expr {$y_cn-0.26}] 0.3 0.26 }
 foreach x [list [expr {$x0+$x_cn+8.25}]] { via 1 $x [expr {$y_cn-1.75}] 0.3 1.0 }
 
-# slim via2 on a strap too narrow for the metal2 pad
-proc via2s {x y} { crect via2 $x $y 0.32 0.32; crect metal3 $x $y 0.6 0.6 }
 # ya: pair drains to the mirror
 set x [dict get $u_a0 cx]
 via 2 $x $y_cp 0.5 0.32
