@@ -5,11 +5,11 @@
 # ---- floor plan (um; x0 is the mirror axis) --------------------------------------------------
 set x0        92.0    ;# mirror axis
 set cellw    184.0    ;# cell width
-set cellh    159.6    ;# cell height
+set cellh    160.7    ;# cell height
 set y_cc     116.9    ;# CCC row, capacitor centres
-set y_m1     139.6    ;# M1 row centre
-set y_m2     145.0    ;# M2 (cascode) row centre
-set y_at     131.1    ;# M1 ring reference, 8.5 under the M1 row
+set y_m1     140.7    ;# M1 row centre
+set y_m2     146.1    ;# M2 (cascode) row centre
+set y_at     132.2    ;# M1 ring reference, 8.5 under the M1 row
 set y_mj      91.0    ;# injector row centre
 set y_mp      77.5    ;# MP pair row centre
 set y_rd      62.5    ;# ID1 resistor row centre
@@ -455,11 +455,11 @@ rect metal5 [expr {$x0-0.5}] [expr {$y_cc-$cc_m4-0.005}] [expr {$x0+0.5}] \
 # Over the array both run from their pins to the M1 sources; the inner RF strips rise to the
 # rfp line, the outer top plates to the rfn line.  Under it the left inner top plate feeds the
 # rfp spine, and rfn comes from the right outer top plate to its spine; the gp halves join there.
-set y_fp     [expr {$y_at + 1.95}]   ;# rfp over the array, from its pin (1.2 wide)
-set y_fn     [expr {$y_at + 3.45}]   ;# rfn over the array, from its pin
+set y_lk     [expr {$y_cc + $cc_h + 2.05}]  ;# gate links onto their plate (9 via3), 1.34 off capm
+set y_fp     [expr {$y_lk + 1.6}]    ;# rfp over the array, from its pin (1.2 wide)
+set y_fn     [expr {$y_fp + 2.6}]    ;# rfn over the array, from its pin, 1.2 over rfp
 set y_ln      97.8    ;# rfn under the array, to the ID1 spine
 set y_gpj    102.0    ;# gp halves joined under the array (metal2)
-set y_lk     [expr {$y_cc + $cc_h + 2.05}]  ;# gate links onto their plate (9 via3), 1.34 off capm
 set y_lb     [expr {$y_cc - $cc_h - 1.7}]   ;# the same under the array
 set dx_tf      6.0    ;# outer top plates up to the rfn line, toward the axis
 hw metal4 $y_fp 0.0 [expr {$x0+50.5}] 1.2
@@ -505,9 +505,9 @@ via 4 $xs [expr {$y_lb-0.5}]
 #               li, metal1              0.1 sq, 0.2 sq                     1.25      1.43
 #   fingers, 60 in parallel             R/12 term                         0.893     0.991
 #   ends, 60 in parallel                each side of the row              1.617     2.138
-#   feed, bottom ends                   42 via1 a bar, strap 1.1 wide,    0.185     0.326
-#                                       6 via2 a link, 6 links 4.3 sq
-#   feed, top ends                      the same, links 6.5 sq            0.202     0.345
+#   feed, bottom ends                   42 via1 a bar, strap 1.1 wide,    0.191     0.332
+#                                       6 via2 a link, 6 links 5.1 sq
+#   feed, top ends                      the same, links 7.3 sq            0.208     0.351
 #   links onto the CCC's metal4         9 via3 a link, 6 links            0.063     0.123
 #   ends in parallel, with the fingers, in series with the via3            1.86      2.35
 set RGATE(m1)   1.86   ;# ohm a side, typical sheet values
@@ -1016,11 +1016,11 @@ vw metal3 [expr {$x0+$xt_vq}] 0.0 [expr {$y_mj+2.55}] 1.0
 # ---- en inverters (two columns: NMOS below, PMOS above) and CD -------------------------------
 set x_i1     160.5    ;# first inverter column (en -> enb)
 set x_i2     168.5    ;# second inverter column (enb -> vcas)
-set y_in     118.1    ;# NMOS row
-set y_ip     128.1    ;# PMOS row
+set y_in     119.2    ;# NMOS row
+set y_ip     129.2    ;# PMOS row
 set x_cd     170.0    ;# CD centre, clear of the outn flank line
-set y_cd     147.8
-set y_ien    116.1    ;# en into the first column (metal3)
+set y_cd     148.9
+set y_ien    117.2    ;# en into the first column (metal3)
 
 mos mi1n $D(mi1n) $x_i1 $y_in
 mos mi2n $D(mi2n) $x_i2 $y_in
