@@ -505,13 +505,13 @@ via 4 $xs [expr {$y_lb-0.5}]
 #               li, metal1              0.1 sq, 0.2 sq                     1.25      1.43
 #   fingers, 60 in parallel             R/12 term                         0.893     0.991
 #   ends, 60 in parallel                each side of the row              1.617     2.138
-#   feed, bottom ends                   42 via1 a bar, strap 1.1 wide,    0.191     0.332
+#   feed, bottom ends                   42 via1 a bar, strap 0.72 wide,   0.206     0.349
 #                                       6 via2 a link, 6 links 5.1 sq
-#   feed, top ends                      the same, links 7.3 sq            0.208     0.351
+#   feed, top ends                      the same, links 7.3 sq            0.223     0.368
 #   links onto the CCC's metal4         9 via3 a link, 6 links            0.063     0.123
-#   ends in parallel, with the fingers, in series with the via3            1.86      2.35
-set RGATE(m1)   1.86   ;# ohm a side, typical sheet values
-set RGATE_HI(m1)   2.35   ;# ohm a side, res-high sheet values
+#   ends in parallel, with the fingers, in series with the via3            1.87      2.36
+set RGATE(m1)   1.87   ;# ohm a side, typical sheet values
+set RGATE_HI(m1)   2.36   ;# ohm a side, res-high sheet values
 
 # ---- M2 gate count, ohm a side, to the vcas join (4 segments of 8 fingers) -------------------
 #   element                             geometry                        typical  res-high
@@ -603,10 +603,12 @@ foreach {cx tag ks trk} $pairs {
         vw metal1 $xd $y_m2 [expr {$y_m2+3.4}] 0.5
     }
     # M1 gate straps (metal2) over the bars, three links down to the CCC plate
-    foreach ya [list [expr {$y_m1-2.2}] [expr {$y_m1+1.1}]] {
-        rect metal2 [expr {$cx-$dx_l-0.69}] $ya [expr {$cx+$dx_l+0.69}] [expr {$ya+1.1}]
+    # each strap just covers its bar's via1 (0.29 to 1.01 off the diffusion): m2 beside m2
+    # couples as 1/(gap + 0.3), and the dpK and rf straps lie 0.6 inside
+    foreach ya [list [expr {$y_m1-2.01}] [expr {$y_m1+1.29}]] {
+        rect metal2 [expr {$cx-$dx_l-0.69}] $ya [expr {$cx+$dx_l+0.69}] [expr {$ya+0.72}]
         foreach x [list [expr {$cx-$dx_l}] $cx [expr {$cx+$dx_l}]] {
-            via 2 $x [expr {$ya+0.55}] 1.2 0.7
+            via 2 $x [expr {$ya+0.36}] 1.2 0.7
         }
     }
     foreach x [list [expr {$cx-$dx_l}] $cx [expr {$cx+$dx_l}]] {
