@@ -422,7 +422,7 @@ load lna
 # gate takes its unit straight up.  The inner m3_2 strips (gn) meet at the axis; the metal3
 # strips (RF) of one side face each other; metal3 joins metal5 through them on each unit.
 set xt_cci    16.0    ;# inner unit centres (their gate strips 0.6 apart at the axis)
-set xt_cco    46.72   ;# outer unit centres, 2.0 between the RF strips
+set xt_cco    48.22   ;# outer unit centres, 3.5 between the RF strips
 set cc_h      12.5    ;# plate half size
 set cc_m4     12.9    ;# gate metal4 half size (longer on its strip's side)
 set cc_st     [expr {$cc_h + 0.2 + $mim_es}]    ;# RF strip centre from the plate centre
@@ -462,7 +462,7 @@ set y_ln      97.8    ;# rfn under the array, to the ID1 spine
 set y_gpj    102.0    ;# gp halves joined under the array (metal2)
 set y_lb     [expr {$y_cc - $cc_h - 1.7}]   ;# the same under the array
 set dx_tf      6.0    ;# outer top plates up to the rfn line, toward the axis
-hw metal4 $y_fp 0.0 [expr {$x0+50.5}] 1.2
+hw metal4 $y_fp 0.0 [expr {$x0+$xt_cco+3.8}] 1.2
 hw metal5 $y_fn [expr {$x0-$xt_cco+$dx_tf-0.8}] $cellw 1.6
 hw metal5 $y_ln [expr {$x0+10.5}] [expr {$x0+$xt_cco+0.8}] $w_rf
 foreach sg {-1 1} {
@@ -536,8 +536,8 @@ set dx_s       3.5    ;# M1 source risers (metal4)
 set y_tk [expr {$y_m2 + 4.0}]   ;# lowest vcas track (metal3), 1.2 apart
 set y_on [expr {$y_m2 + 10.6}]  ;# outn (metal4, to metal5 for the flank)
 set y_op [expr {$cellh - 0.8}]  ;# outp (metal5)
-set xt_fl     63.5    ;# outp/outn down the flanks to the CMP top plates (metal3)
-set xt_rg1    60.8    ;# M1 and M2 ring, outer edge
+set xt_fl     65.0    ;# outp/outn down the flanks to the CMP top plates (metal3)
+set xt_rg1    62.3    ;# M1 and M2 ring, outer edge
 #            centre                    side segments tracks
 set pairs [list \
     [expr {$x0-$xt_cco}] p {0 1} {3 2} \
@@ -627,7 +627,7 @@ hw metal3 $y_tv [expr {$x0+0.4}] 151.4 0.8
 rect metal4 [expr {$x0-23.0}] [expr {$y_on-0.8}] [expr {$x0+24.2}] [expr {$y_on+0.8}]
 via 4 [expr {$x0+23.6}] $y_on
 rect metal5 [expr {$x0+22.8}] [expr {$y_on-0.8}] [expr {$x0+$xt_fl+0.8}] [expr {$y_on+0.8}]
-rect metal5 [expr {$x0-$xt_fl-0.8}] [expr {$y_op-0.8}] [expr {$x0+53.0}] $cellh
+rect metal5 [expr {$x0-$xt_fl-0.8}] [expr {$y_op-0.8}] [expr {$x0+$xt_cco+6.8}] $cellh
 vw metal4 [expr {$x0+4.5}] $y_on $cellh 1.0
 foreach sg {-1 1} y [list $y_op $y_on] {
     set x [expr {$x0 + $sg*$xt_fl}]
@@ -1016,11 +1016,11 @@ hw metal2 1.8 $x_cj $x_vdd 0.6
 vw metal3 [expr {$x0+$xt_vq}] 0.0 [expr {$y_mj+2.55}] 1.0
 
 # ---- en inverters (two columns: NMOS below, PMOS above) and CD -------------------------------
-set x_i1     160.5    ;# first inverter column (en -> enb)
-set x_i2     168.5    ;# second inverter column (enb -> vcas)
+set x_i1     162.0    ;# first inverter column (en -> enb)
+set x_i2     170.0    ;# second inverter column (enb -> vcas)
 set y_in     119.2    ;# NMOS row
 set y_ip     129.2    ;# PMOS row
-set x_cd     170.0    ;# CD centre, clear of the outn flank line
+set x_cd     171.5    ;# CD centre, clear of the outn flank line
 set y_cd     148.9
 set y_ien    117.2    ;# en into the first column (metal3)
 
@@ -1032,21 +1032,21 @@ set u1n [mkunit mi1n $D(mi1n) $x_i1 $y_in {en vss enb}]
 set u2n [mkunit mi2n $D(mi2n) $x_i2 $y_in {enb vss vcas}]
 set u1p [mkunit mi1p $D(mi1p) $x_i1 $y_ip {en vdd enb}]
 set u2p [mkunit mi2p $D(mi2p) $x_i2 $y_ip {enb vdd vcas}]
-set in_ring [list 156.5 [expr {$y_in-4.5}] 172.5 [expr {$y_in+4.0}]]
-set ip_ring [list 156.5 [expr {$y_ip-4.3}] 172.5 [expr {$y_ip+3.6}]]
+set in_ring [list 158.0 [expr {$y_in-4.5}] 174.0 [expr {$y_in+4.0}]]
+set ip_ring [list 158.0 [expr {$y_ip-4.3}] 174.0 [expr {$y_ip+3.6}]]
 set xg1 [expr {$x_i1-1.5}]
 set xo1 [expr {$x_i1+1.5}]
 set xg2 [expr {$x_i2-1.5}]
 set xo2 [expr {$x_i2+1.5}]
 #                unit  net    y0     y1     x0              x1
 foreach {un n a b xa xb} [list \
-    $u1n vss  -0.45 -0.07 156.75 [ur $u1n] \
+    $u1n vss  -0.45 -0.07 158.25 [ur $u1n] \
     $u1n enb   0.07  0.45 [ul $u1n] [expr {$xo1+0.5}] \
-    $u2n vss  -0.95 -0.5  [ul $u2n] 172.25 \
+    $u2n vss  -0.95 -0.5  [ul $u2n] 173.75 \
     $u2n vcas  0.5   0.95 [ul $u2n] [expr {$xo2+0.5}] \
-    $u1p vdd   0.5   0.95 156.75 [ur $u1p] \
+    $u1p vdd   0.5   0.95 158.25 [ur $u1p] \
     $u1p enb  -0.95 -0.5  [ul $u1p] [expr {$xo1+0.5}] \
-    $u2p vdd   1.0   1.8  [ul $u2p] 172.25 \
+    $u2p vdd   1.0   1.8  [ul $u2p] 173.75 \
     $u2p vcas -1.8  -1.0  [ul $u2p] [expr {$xo2+0.5}]] {
     set yc [dict get $un cy]
     sdstrap [list $un] $n [expr {$yc+$a}] [expr {$yc+$b}] $xa $xb
@@ -1063,8 +1063,8 @@ foreach un [list $u1n $u2n] { bar $un bottom }
 foreach un [list $u1p $u2p] { bar $un top }
 ring p {*}$in_ring
 ring n {*}$ip_ring
-foreach {x y} [list 156.75 [expr {$y_in-0.26}] 172.25 [expr {$y_in-0.725}] \
-                    156.75 [expr {$y_ip+0.725}] 172.25 [expr {$y_ip+1.4}]] { via 1 $x $y 0.3 0.3 }
+foreach {x y} [list 158.25 [expr {$y_in-0.26}] 173.75 [expr {$y_in-0.725}] \
+                    158.25 [expr {$y_ip+0.725}] 173.75 [expr {$y_ip+1.4}]] { via 1 $x $y 0.3 0.3 }
 # gates and outputs of each column
 via2s $xg1 [expr {$y_in+1.6}]
 via 2 $xg1 [expr {$y_ip-2.1}] 0.5 0.32
@@ -1090,8 +1090,8 @@ set x_cdv    179.9    ;# CD bottom plate down to the inverter ring (metal3)
 rect metal3 [expr {$x_cd+11.5}] [expr {$y_cd-10.0}] [expr {$x_cdv+0.5}] [expr {$y_cd-9.0}]
 vw metal3 $x_cdv [expr {$y_in+2.0}] [expr {$y_cd-9.0}] 1.0
 via 2 $x_cdv [expr {$y_in+2.0}] 0.5 0.32
-hw metal2 [expr {$y_in+2.0}] 172.25 $x_cdv 0.5
-via 1 172.25 [expr {$y_in+2.0}] 0.3 0.3
+hw metal2 [expr {$y_in+2.0}] 173.75 $x_cdv 0.5
+via 1 173.75 [expr {$y_in+2.0}] 0.3 0.3
 # en from its pin
 hw metal3 $y_ien $xg1 $x_ten 1.0
 vw metal3 $x_ten 0.0 [expr {$y_ien+0.5}] 1.0
@@ -1104,14 +1104,14 @@ hw metal2 [expr {$y_mi-2.65}] $x_vss [expr {$x0-25.25}] 1.0
 hw metal2 0.9 $x_vss [expr {$x0+$x_cn}] 1.0
 vw metal2 [expr {$x0+$x_cn}] 0.9 [expr {$y_cn-5.75}] 0.5
 via 1 [expr {$x0+$x_cn}] [expr {$y_cn-5.75}] 0.3 0.3
-set x_vssr   156.1    ;# vss from the core ring down to the inverters
+set x_vssr   157.6    ;# vss from the core ring down to the inverters
 hw metal2 [expr {$y_at+5.15}] [expr {$x0+$xt_rg1-0.25}] $x_vssr 0.5
 via 1 [expr {$x0+$xt_rg1-0.25}] [expr {$y_at+5.15}] 0.3 0.3
 vw metal2 $x_vssr [expr {$y_in-0.45}] [expr {$y_at+5.4}] 0.5
-hw metal2 [expr {$y_in-0.26}] $x_vssr 157.0 0.38
+hw metal2 [expr {$y_in-0.26}] $x_vssr 158.5 0.38
 vw metal2 $x_vdd 0.0 [expr {$y_ip+0.0}] 1.0
-hw metal2 $y_ip 172.25 $x_vdd 1.0
-via 1 172.25 $y_ip 0.3 0.6
+hw metal2 $y_ip 173.75 $x_vdd 1.0
+via 1 173.75 $y_ip 0.3 0.6
 hw metal2 [expr {$y_mj-1.0}] [expr {$x0+21.25}] $x_vdd 0.5
 via 1 [expr {$x0+21.25}] [expr {$y_mj-1.0}] 0.3 0.3
 hw metal2 [expr {$y_cp+6.25}] [expr {$x0+17.25}] $x_vdd 1.0
