@@ -460,7 +460,7 @@ set y_fp     [expr {$y_lk + 1.6}]    ;# rfp over the array, from its pin (1.2 wi
 set y_fn     [expr {$y_fp + 2.6}]    ;# rfn over the array, from its pin, 1.2 over rfp
 set y_ln      97.8    ;# rfn under the array, to the ID1 spine
 set y_gpj    102.0    ;# gp halves joined under the array (metal2)
-set y_lb     [expr {$y_cc - $cc_h - 1.7}]   ;# the same under the array
+set y_lb     [expr {$y_cc - $cc_h - 1.7}]   ;# gate plates down to the gp join and RG (via3)
 set dx_tf      6.0    ;# outer top plates up to the rfn line, toward the axis
 hw metal4 $y_fp 0.0 [expr {$x0+$xt_cco+3.8}] 1.2
 hw metal5 $y_fn [expr {$x0-$xt_cco+$dx_tf-0.8}] $cellw 1.6
