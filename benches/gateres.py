@@ -98,6 +98,15 @@ def nf(run: Path, corner: str) -> float:
     raise GateError(f"{run}: no lna_nf at {corner}")
 
 
+def sim(cfg: Path, corners: str, folder: Path) -> None:
+    """lnanoise by `signoff sim`: exit 1 is a row missed, which is a figure; nf() then reads it
+    (a run with no figure fails there); any other exit fails here."""
+    rc = subprocess.run(["signoff", "sim", str(cfg), "lnanoise", "--corner", corners, "-j", "2",
+                         "--out", str(folder)], cwd=ROOT).returncode
+    if rc not in (0, 1):
+        raise GateError(f"signoff sim {cfg.name}: exit {rc}")
+
+
 def main(argv: list[str]) -> int:
     if len(argv) != 3:
         print("usage: gateres.py OUTDIR RECORD.csv", file=sys.stderr)
@@ -109,21 +118,18 @@ def main(argv: list[str]) -> int:
         rows = []
         out.mkdir(parents=True, exist_ok=True)
         (out / "plain.toml").write_text(config(None))
-        subprocess.run(["signoff", "sim", str(out / "plain.toml"), "lnanoise", "--corner",
-                        ",".join(CORNERS), "-j", "2", "--out", str(out / "plain")],
-                       cwd=ROOT, check=True)
+        sim(out / "plain.toml", ",".join(CORNERS), out / "plain")
         for corner, array in CORNERS.items():
             r = counts(tcl, array)
             lna = out / f"lna_{corner}.spice"
             lna.write_text(with_gate_r(netlist, r))
             cfg = out / f"gate_{corner}.toml"
             cfg.write_text(config(lna))
-            subprocess.run(["signoff", "sim", str(cfg), "lnanoise", "--corner", corner,
-                            "--out", str(out / f"gate_{corner}")], cwd=ROOT, check=True)
+            sim(cfg, corner, out / f"gate_{corner}")
             a, b = nf(out / "plain", corner), nf(out / f"gate_{corner}", corner)
             rows.append([corner, array, r["m1"], r["m2"], r["mp"], f"{a:.4f}", f"{b:.4f}",
                          f"{b - a:.4f}"])
-    except (OSError, GateError, subprocess.CalledProcessError) as err:
+    except (OSError, GateError) as err:
         print(f"gateres: {err}", file=sys.stderr)
         return 1
     with open(record, "w", newline="") as f:

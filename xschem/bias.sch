@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l88 lab=vbp}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l90 lab=vxref}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l91 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=RX W=1 L=23.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=RX W=1 L=23.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 970 0 0 {name=l92 lab=vxref}
 C {devices/lab_pin.sym} 200 1030 0 0 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l94 lab=vss}
