@@ -120,12 +120,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=CFN model=cap_mim_m3_1 W=14.
 C {devices/lab_pin.sym} 200 570 0 1 {name=l63 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 200 630 0 1 {name=l64 sig_type=std_logic lab=fn}
 T {CFN: matched to CFP} 140 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 600 0 0 {name=CIN1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 600 0 0 {name=CIN1 model=cap_mim_m3_1 W=14.2 L=14.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 570 0 1 {name=l65 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 680 630 0 1 {name=l66 sig_type=std_logic lab=inn}
-T {CIN1: C_in 2x1 pF anti-parallel: absorbs LO-rate current, symmetric
-plates} 620 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 600 0 0 {name=CIN2 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+T {CIN1: C_in 2x0.4 pF anti-parallel: absorbs LO-rate current (about 25 ohm a side at 2 f_LO
+against R_G 2 k), symmetric plates. 2x1 pF put the loop's crossover on the R_F C_F zero of its
+feedback factor: a closed-loop pair (zeta 0.8), 2 % step overshoot, 50 ns tail} 620 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 600 0 0 {name=CIN2 model=cap_mim_m3_1 W=14.2 L=14.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 570 0 1 {name=l67 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1160 630 0 1 {name=l68 sig_type=std_logic lab=inp}
 T {CIN2: second half of C_in} 1100 660 0 0 0.2 0.2 {}
