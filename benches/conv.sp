@@ -6,9 +6,9 @@
 .include spice/bands.spice
 
 * ---- timing and source level -----------------------------------------------------------------
-* Each half lasts at least 70 ns: the TIA's step response overshoots by 2 % and decays over some
-* 50 ns at ss_hot (130 cycles at 2.62 GHz left 0.44 %).
-.param flo=band_flo tlo='1/flo' nhalf='ceil(70e-9*flo)' thalf='nhalf*tlo' tstop='2*thalf'
+* Each half lasts at least 55 ns: the TIA's step response settles with R_F C_F (7.0-7.5 ns at
+* ss_cold and ss_hot) and is within 0.05 % of the step by then (0.007 dB of gain at ss_cold).
+.param flo=band_flo tlo='1/flo' nhalf='ceil(55e-9*flo)' thalf='nhalf*tlo' tstop='2*thalf'
 .param va=4.472e-3                   $ EMF amplitude a side: -40 dBm available
 .param tedge=40p pw='tlo/4-tedge'    $ 25 % LO phases
 

@@ -55,10 +55,10 @@ lnanoise (.noise)
 conv (transient)
    The whole receiver with the LO running (four 25 % phases), RF at the LO frequency at -40 dBm
    available (EMF amplitude 2 Va differential, Va = 4.47 mV), its phase stepped by 180 degrees
-   at a zero crossing after at least 70 ns (132-184 LO cycles: the TIA's step response overshoots
-   by 2 % and decays over some 50 ns at ss_hot).  The differential I and Q levels are averaged
-   over the last ten whole LO cycles of each half; dI and dQ are their changes across the step,
-   which cancels DC offset and LO self-mixing.
+   at a zero crossing after at least 55 ns (104-145 LO cycles: the TIA's step response settles
+   with R_F C_F, 7.0-7.5 ns at ss_cold and ss_hot; failures F15, F27).  The differential I and Q
+   levels are averaged over the last ten whole LO cycles of each half; dI and dQ are their
+   changes across the step, which cancels DC offset and LO self-mixing.
 
    - gain_db = 20 log10(``|dI + j dQ|`` / (2 Va))
    - power_mw = vdd x the mean supply current over the second half (the reference is fed from
