@@ -257,3 +257,27 @@ F25. The two-tone record's products fell on second-order ones
    moved by 0.3 dB, so settling was not what set them.  Fix: tones at 7.5 and 10 MHz, whose
    products (5 and 12.5 MHz) lie clear of 2.5, 15, 17.5 and 20 MHz.  The low-level points
    still read a floor of the transient (run 14), which the datasheet says.
+
+F27. The TIA's step response overshot and took 50 ns to come back (conv's halves)
+   conv's halves had to last 70 ns because ``|I + jQ|`` overshot its settled level by 4.2 % at
+   tt (4.5 % at ss_hot, band 38 upper edge) some 30-38 ns after the phase step and came back
+   over some 30 ns more.  Traced in copies of conv's run at tt, one change at a time, with the
+   levels averaged over each LO cycle: the TIAs' output common mode and CMFB output moved by
+   less than 0.3 mV, so the common-mode loop carried none of it; a 27 uA differential current
+   step into TIA I's inputs with the LO running and no RF overshot by the same 2.2 % of the
+   step; the tank's envelope only followed the TIA's input error back through the mixer (72.3
+   to 70.1 mV).  The slow part sat at the TIA's inputs (up to 11 mV of error) and its first
+   stage.  A fit of the step gave a closed-loop pair at 25 MHz with damping 0.82 (decay 7.7 ns)
+   where R_F C_F alone is a real pole at 5.7 ns.  Cause: C_in (2 x 1 pF across the inputs, 4 pF
+   a side) is ten times C_F, so the loop's feedback factor above the R_F C_F zero is about 0.08
+   and the loop crossed over at 36-42 MHz, just above that zero (28 MHz), where the feedback
+   factor's phase had not yet come back: the loop and the signal pole made the pair.  With C_in
+   halved the pair's damping was 0.93; with no C_in the step was a real pole at 8 ns (the OTA's
+   gain-bandwidth at the noise gain adds to R_F C_F).  Fix: C_in 2 x 0.4 pF, about 25 ohm a
+   side at twice the LO frequency against R_G's 2 k: the differential loop crosses over at
+   64-250 MHz, tia_pm 69.1 deg worst (ss_cold; 64.4 deg at ss_hot_low before), tia_cm_pm
+   unchanged (72.7 deg).  The step at tt now overshoots by 0.05 % (the transient's own floor)
+   and is within 0.1 % of the step 39 ns after it (54 ns before); at ss_hot, band 38 upper
+   edge, no overshoot and 0.1 % at 47 ns (64 ns before).  What is left is R_F C_F itself, 7.0 ns
+   at ss_cold and 7.5 ns at ss_hot (5.7 ns at tt): 0.1 % at 52 ns at ss_cold.  conv's halves
+   went from 70 to 55 ns (gain at ss_cold 0.011 dB under a run with 100 ns halves).
