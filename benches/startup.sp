@@ -6,6 +6,9 @@
 .param band=0 edge=0
 
 * ---- schedule --------------------------------------------------------------------------------
+* The LNA's common-mode loop sets the waits: within 10 mV of vxref 406 ns after en from a cold
+* start (ss_cold) and 226 ns after en in later slots (ss_hot).  The TIAs' common modes are within
+* 0.5 mV of their final values 84 ns after the LO starts and 138 ns after the latch (ss_hot).
 .param tramp  = 100n         $ vdd and ibias ramp from 0, en low
 .param t0     = 110n         $ first slot
 .param toff   = 30n          $ en low at the start of each slot; the code changes in it
@@ -27,7 +30,7 @@
 
 .param tc     = 's7+tslot'   $ end of the last slot: code to band 0, RF source back
 .param tlo1   = 'tc+10n'     $ LO starts (last)
-.param tlo2   = 'tlo1+150n'  $ LO stops
+.param tlo2   = 'tlo1+100n'  $ LO stops
 .param tlt1   = 'tlo2+5n'    $ outputs tied to vdd
 .param tlt2   = 'tlo2+25n'   $ released
 .param tlo3   = 'tlo2+30n'   $ LO runs again

@@ -92,10 +92,13 @@ startup (transient from zero)
    start-up of its own: en low 30 ns with the code set, en high, a 10 mV a side (20 mV
    differential) kick from the RF source 450 ns (first slot, a cold start: the RF pins charge
    their 20 pF board couplings from 0 V) or 270 ns (later slots) after en, the RF input opened
-   by a bench switch 4 ns later, a 52 ns ring window; then band 0's code, the LO starts last (150
+   by a bench switch 4 ns later, a 52 ns ring window; then band 0's code, the LO starts last (100
    ns at 2.3 GHz), the four TIA outputs are tied to vdd through 100 ohm for 20 ns with the LO
    stopped, and the LO runs again for 150 ns.  Errors: the LNA input common mode from vxref, each
-   TIA's output common mode from vcm.
+   TIA's output common mode from vcm.  The waits after en are the LNA's: its input common mode is
+   within 10 mV of vxref 406 ns after en from the cold start (ss_cold) and 226 ns after en in the
+   later slots (ss_hot); the TIAs' common modes are within 0.5 mV of their final values 84 ns after
+   the LO starts and 138 ns after the latch is released (ss_hot; failures F28).
 
    - ring_mv: the worst peak-to-peak differential tank voltage in the last 20 ns of each slot
    - cm_error_kick_mv: the worst error at the kick instants (a kick before the common modes

@@ -281,3 +281,19 @@ F27. The TIA's step response overshot and took 50 ns to come back (conv's halves
    edge, no overshoot and 0.1 % at 47 ns (64 ns before).  What is left is R_F C_F itself, 7.0 ns
    at ss_cold and 7.5 ns at ss_hot (5.7 ns at tt): 0.1 % at 52 ns at ss_cold.  conv's halves
    went from 70 to 55 ns (gain at ss_cold 0.011 dB under a run with 100 ns halves).
+
+F28. Start-up's waits are the LNA's common-mode loop's
+   startup waited 450 ns (first slot) and 270 ns (later slots) after en before each kick, sized
+   when the LNA's common-mode loop took 250-406 ns, and was to be shortened to what its loops now
+   need.  Measured on startup's waveforms at every corner and at ff, 1.62 V, 85 C (circuit of
+   commit 5dcc418): the LNA's input common mode comes within 10 mV of vxref 252-406 ns after en
+   in the cold start (ss_cold the longest) and 119-226 ns after en in the later slots (ss_hot),
+   and within 1 mV of its value at the kick only 283-440 and 155-254 ns after en; at ss_hot it is
+   still 6 mV from vxref at the kicks and creeps to 2-4 mV over the next microsecond.  The TIAs'
+   common modes are within 1 mV of theirs 101-139 ns after en (264 ns in the cold start at
+   ss_cold).  So the LNA sets both waits, which stay 450 and 270 ns (11 % and 19 % over its
+   10 mV times); only a faster LNA common-mode loop shortens them.  The LO's first window went
+   from 150 to 100 ns: the TIAs' common modes are within 0.5 mV of their final values 5-24 ns
+   after the LO starts at four corners and 73-81 ns at ss_hot, the LNA's within 0.5 mV after
+   42 ns (ss_hot).  The window after the latch stays 150 ns: the common modes need 95-138 ns
+   after the release to come within 0.5 mV (ss_hot, then ff, 1.62 V, 85 C with 118 ns).
