@@ -294,6 +294,6 @@ F28. Start-up's waits are the LNA's common-mode loop's
    ss_cold).  So the LNA sets both waits, which stay 450 and 270 ns (11 % and 19 % over its
    10 mV times); only a faster LNA common-mode loop shortens them.  The LO's first window went
    from 150 to 100 ns: the TIAs' common modes are within 0.5 mV of their final values 5-24 ns
-   after the LO starts at four corners and 73-81 ns at ss_hot, the LNA's within 0.5 mV after
-   42 ns (ss_hot).  The window after the latch stays 150 ns: the common modes need 95-138 ns
-   after the release to come within 0.5 mV (ss_hot, then ff, 1.62 V, 85 C with 118 ns).
+   after the LO starts at the other corners and 45-84 ns at ss_hot, the LNA's after 42-64 ns
+   (ss_hot).  The window after the latch stays 150 ns: the common modes need 98-138 ns after
+   the release to come within 0.5 mV (ss_hot the longest, ff, 1.62 V, 85 C 118 ns).
