@@ -55,10 +55,10 @@ lnanoise (.noise)
 conv (transient)
    The whole receiver with the LO running (four 25 % phases), RF at the LO frequency at -40 dBm
    available (EMF amplitude 2 Va differential, Va = 4.47 mV), its phase stepped by 180 degrees
-   at a zero crossing after at least 70 ns (132-184 LO cycles: the TIA's step response overshoots
-   by 2 % and decays over some 50 ns at ss_hot).  The differential I and Q levels are averaged
-   over the last ten whole LO cycles of each half; dI and dQ are their changes across the step,
-   which cancels DC offset and LO self-mixing.
+   at a zero crossing after at least 55 ns (104-145 LO cycles: the TIA's step response settles
+   with R_F C_F, 7.0-7.5 ns at ss_cold and ss_hot; failures F15, F27).  The differential I and Q
+   levels are averaged over the last ten whole LO cycles of each half; dI and dQ are their
+   changes across the step, which cancels DC offset and LO self-mixing.
 
    - gain_db = 20 log10(``|dI + j dQ|`` / (2 Va))
    - power_mw = vdd x the mean supply current over the second half (the reference is fed from
@@ -92,10 +92,13 @@ startup (transient from zero)
    start-up of its own: en low 30 ns with the code set, en high, a 10 mV a side (20 mV
    differential) kick from the RF source 450 ns (first slot, a cold start: the RF pins charge
    their 20 pF board couplings from 0 V) or 270 ns (later slots) after en, the RF input opened
-   by a bench switch 4 ns later, a 52 ns ring window; then band 0's code, the LO starts last (150
+   by a bench switch 4 ns later, a 52 ns ring window; then band 0's code, the LO starts last (100
    ns at 2.3 GHz), the four TIA outputs are tied to vdd through 100 ohm for 20 ns with the LO
    stopped, and the LO runs again for 150 ns.  Errors: the LNA input common mode from vxref, each
-   TIA's output common mode from vcm.
+   TIA's output common mode from vcm.  The waits after en are the LNA's: its input common mode is
+   within 10 mV of vxref 406 ns after en from the cold start (ss_cold) and 226 ns after en in the
+   later slots (ss_hot); the TIAs' common modes are within 0.5 mV of their final values 84 ns after
+   the LO starts and 138 ns after the latch is released (ss_hot; failures F28).
 
    - ring_mv: the worst peak-to-peak differential tank voltage in the last 20 ns of each slot
    - cm_error_kick_mv: the worst error at the kick instants (a kick before the common modes

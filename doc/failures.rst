@@ -257,3 +257,43 @@ F25. The two-tone record's products fell on second-order ones
    moved by 0.3 dB, so settling was not what set them.  Fix: tones at 7.5 and 10 MHz, whose
    products (5 and 12.5 MHz) lie clear of 2.5, 15, 17.5 and 20 MHz.  The low-level points
    still read a floor of the transient (run 14), which the datasheet says.
+
+F27. The TIA's step response overshot and took 50 ns to come back (conv's halves)
+   conv's halves had to last 70 ns because ``|I + jQ|`` overshot its settled level by 4.2 % at
+   tt (4.5 % at ss_hot, band 38 upper edge) some 30-38 ns after the phase step and came back
+   over some 30 ns more.  Traced in copies of conv's run at tt, one change at a time, with the
+   levels averaged over each LO cycle: the TIAs' output common mode and CMFB output moved by
+   less than 0.3 mV, so the common-mode loop carried none of it; a 27 uA differential current
+   step into TIA I's inputs with the LO running and no RF overshot by the same 2.2 % of the
+   step; the tank's envelope only followed the TIA's input error back through the mixer (72.3
+   to 70.1 mV).  The slow part sat at the TIA's inputs (up to 11 mV of error) and its first
+   stage.  A fit of the step gave a closed-loop pair at 25 MHz with damping 0.82 (decay 7.7 ns)
+   where R_F C_F alone is a real pole at 5.7 ns.  Cause: C_in (2 x 1 pF across the inputs, 4 pF
+   a side) is ten times C_F, so the loop's feedback factor above the R_F C_F zero is about 0.08
+   and the loop crossed over at 36-42 MHz, just above that zero (28 MHz), where the feedback
+   factor's phase had not yet come back: the loop and the signal pole made the pair.  With C_in
+   halved the pair's damping was 0.93; with no C_in the step was a real pole at 8 ns (the OTA's
+   gain-bandwidth at the noise gain adds to R_F C_F).  Fix: C_in 2 x 0.4 pF, about 25 ohm a
+   side at twice the LO frequency against R_G's 2 k: the differential loop crosses over at
+   64-250 MHz, tia_pm 69.1 deg worst (ss_cold; 64.4 deg at ss_hot_low before), tia_cm_pm
+   unchanged (72.7 deg).  The step at tt now overshoots by 0.05 % (the transient's own floor)
+   and is within 0.1 % of the step 39 ns after it (54 ns before); at ss_hot, band 38 upper
+   edge, no overshoot and 0.1 % at 47 ns (64 ns before).  What is left is R_F C_F itself, 7.0 ns
+   at ss_cold and 7.5 ns at ss_hot (5.7 ns at tt): 0.1 % at 52 ns at ss_cold.  conv's halves
+   went from 70 to 55 ns (gain at ss_cold 0.011 dB under a run with 100 ns halves).
+
+F28. Start-up's waits are the LNA's common-mode loop's
+   startup waited 450 ns (first slot) and 270 ns (later slots) after en before each kick, sized
+   when the LNA's common-mode loop took 250-406 ns, and was to be shortened to what its loops now
+   need.  Measured on startup's waveforms at every corner and at ff, 1.62 V, 85 C (circuit of
+   commit 5dcc418): the LNA's input common mode comes within 10 mV of vxref 252-406 ns after en
+   in the cold start (ss_cold the longest) and 119-226 ns after en in the later slots (ss_hot),
+   and within 1 mV of its value at the kick only 283-440 and 155-254 ns after en; at ss_hot it is
+   still 6 mV from vxref at the kicks and creeps to 2-4 mV over the next microsecond.  The TIAs'
+   common modes are within 1 mV of theirs 101-139 ns after en (264 ns in the cold start at
+   ss_cold).  So the LNA sets both waits, which stay 450 and 270 ns (11 % and 19 % over its
+   10 mV times); only a faster LNA common-mode loop shortens them.  The LO's first window went
+   from 150 to 100 ns: the TIAs' common modes are within 0.5 mV of their final values 5-24 ns
+   after the LO starts at the other corners and 45-84 ns at ss_hot, the LNA's after 42-64 ns
+   (ss_hot).  The window after the latch stays 150 ns: the common modes need 98-138 ns after
+   the release to come within 0.5 mV (ss_hot the longest, ff, 1.62 V, 85 C 118 ns).
