@@ -4,8 +4,8 @@ Benches
 Plain ngspice decks in ``benches/``, each run by ``signoff`` at every corner (and mismatch
 sample where a row asks), each on the whole receiver: ``benches/common_top.inc`` includes the
 levels above the leaves, and signoff supplies the leaves' netlists (lna and tank extracted from
-their layouts, capacitance only; mixer, tia and bias from their xschem netlists), the models, the
-corner's temperature and ``{vdd}``.  The AC benches sweep 1.3-4.0 GHz in 1 MHz steps.  Each deck
+their layouts, capacitance only, each drawn device's fingers merged by ``layout/merge.py``; mixer,
+tia and bias from their xschem netlists), the models, the corner's temperature and ``{vdd}``.  The AC benches sweep 1.3-4.0 GHz in 1 MHz steps.  Each deck
 writes its vectors with ``wrdata``; the bench's post script ``benches/measure.py BENCH``
 (``benches/nf290.py`` for lnanoise) reads them in the run's folder (``$SIGNOFF_DIR``, or a folder
 given after BENCH) and prints the figures as ``name = number``.  A missing, short or garbled
@@ -47,7 +47,9 @@ lnanoise (.noise)
       F = (vn_in^2 - 4 k Ts R + 4 k T0 R) / (4 k T0 R),   nf_db = 10 log10 F
 
    The corner's temperature (``SIGNOFF_TEMP``) must agree with the source temperature the deck
-   reports.  nf_db.  ``tests/cases/nf_case.sp`` checks the referral at -40 C and 85 C on two
+   reports.  nf_db.  After the operating point the deck also prints gate_margin_v, vdd less the
+   higher of the two M1 gates (code 7: the MP leg is off, so M1 carries the most current).
+   ``tests/cases/nf_case.sp`` checks the referral at -40 C and 85 C on two
    known two-ports behind the same source: an ideal differential amplifier (gain 10, infinite
    input impedance; NF 0 dB) and a matched 3.01 dB balanced T pad (100 ohm) held at 290 K by a
    numeric dtemp, into a noiseless 100 ohm load (NF 3.01 dB).
@@ -56,7 +58,7 @@ conv (transient)
    The whole receiver with the LO running (four 25 % phases), RF at the LO frequency at -40 dBm
    available (EMF amplitude 2 Va differential, Va = 4.47 mV), its phase stepped by 180 degrees
    at a zero crossing after at least 55 ns (104-145 LO cycles: the TIA's step response settles
-   with R_F C_F, 7.0-7.5 ns at ss_cold and ss_hot; failures F15, F27).  The differential I and Q
+   with R_F C_F, 7.0-7.5 ns at ss_cold and ss_hot; failures F15, F26).  The differential I and Q
    levels are averaged over the last ten whole LO cycles of each half; dI and dQ are their
    changes across the step, which cancels DC offset and LO self-mixing.
 
@@ -98,7 +100,7 @@ startup (transient from zero)
    TIA's output common mode from vcm.  The waits after en are the LNA's: its input common mode is
    within 10 mV of vxref 406 ns after en from the cold start (ss_cold) and 226 ns after en in the
    later slots (ss_hot); the TIAs' common modes are within 0.5 mV of their final values 84 ns after
-   the LO starts and 138 ns after the latch is released (ss_hot; failures F28).
+   the LO starts and 138 ns after the latch is released (ss_hot; failures F27).
 
    - ring_mv: the worst peak-to-peak differential tank voltage in the last 20 ns of each slot
    - cm_error_kick_mv: the worst error at the kick instants (a kick before the common modes
@@ -263,8 +265,8 @@ the LNA CMFB break ``lcmo lcmg`` and, for TIA I then TIA Q, ``op fp on fn cmo cm
 coil and the tank bus.  The LNA's common-mode loop is open here (cmo, cmg are ports);
 ``hunrx_open`` passes it up and ``hunrx`` joins it, so a bench can put a Tian probe at the break
 without touching the IP.  Ports: rfp rfn (RF inputs, DC 0.45 V, the LNA's own), outp outn (tank
-nodes, DC vdd through the coil), b2 b1 b0 (band code), vbp vbn_id1 vbpc vxref (bias lines from
-the bias leaf), cmo cmg (LNA CMFB output and M1 gate feed: the loop's break point), en vdd vss.
+nodes, DC vdd through the coil), b2 b1 b0 (band code), vbp vbn_id1 vbq vbpc vxref (bias lines
+from the bias leaf), cmo cmg (LNA CMFB output and M1 gate feed: the loop's break point), en vdd vss.
 
 ``coil`` (``spice/coil.spice``): the tank coil, lumped and centre-tapped; ports outp outn (coil
 ends, the tank nodes) and vdd (centre tap, the supply, AC ground).  The kit has no inductor
@@ -297,7 +299,9 @@ Drawn in ``xschem/`` (lna and tank also in ``layout/``); ports in netlist order.
 
 ``lna``: rfp rfn outp outn vbp vbn_id1 vbpc vxref cmo cmg en vdd vss.  A differential
 combined-feedback common-gate LNA.  Per side: M1 common gate (source = RF input), M2 lvt cascode
-into the tank node, the ID1 sink (a poly resistor with an NMOS switch at its ground end), CCC from
+into the tank node (M1 and M2 in four segments a side, each segment its own cascode node), the
+ID1 sink (a poly resistor with an NMOS switch at its ground end), an injector from vdd into
+each input (a degenerated PMOS mirrored from vbq, on at cold and fast corners), CCC from
 each input to the opposite M1 gate (negative feedback, gm boosting), MP cross-coupled PMOS with
 its gate AC-coupled from its own tank node and its drain into the opposite input (positive
 feedback, g = gmMP x ZL).  CMFB: the input common mode sensed by 2 x 10 k, a two-stage error
@@ -321,9 +325,37 @@ op-fp, on-fn and cmo-cmi are joined one level up (the loops' break points).  inp
 non-inverting in the OTA, so v(op) - v(on) = +R_F (i_inp - i_inn).  vbn carries no device (the
 CMFB carries the whole first-stage load); the port stays for the level above.
 
-``bias``: ibias en b2 vbn_id1 vbp_mp vbn vbp vxref vcm vdd vss.  A mirror tree from the 50 uA
+``bias``: ibias en b2 vbn_id1 vbq vbp_mp vbn vbp vxref vcm vdd vss.  A mirror tree from the 50 uA
 bench reference into ibias.  vbn: the reference diode itself; vbp: a PMOS diode (10 uA per L 1,
 W 8); vbn_id1: the gate of the LNA's ID1 switches (vdd with en); vbp_mp: the PMOS diode for MP,
 with a b2-switched leg (+45 % at codes 0-3, where the tank's ZL is lower); vxref and vcm: 50 uA
-into poly strings.  en = 0 dumps ibias to vss, pulls every NMOS line to vss and every PMOS line
+into poly strings; vbq: the gate of the LNA's injectors, a PMOS replica that carries what is
+left of 51 uA once the current of a standard-Vt NMOS at an lvt NMOS diode's gate voltage
+(weak and moderate inversion, 1.67 times mirrored) is taken from it: a few uA at tt, about 26 uA
+at ff_cold, none when hot.  en = 0 dumps ibias to vss, pulls every NMOS line to vss and every PMOS line
 to vdd.
+
+Records and tools
+-----------------
+
+``layout/merge.py`` (``make extract``)
+   Magic's netlist of a drawn leaf (``signoff extract``, a device a finger) with each drawn
+   device's parallel fingers (same model, gate, bulk, L, finger width, source/drain pair either
+   way) written as one device: a finger's W and L, the junctions' mean a finger, mult = m = the
+   count.  ngspice's m multiplies the whole instance, the kit's body network with it (nf would
+   not: failures F28); the kit scales mismatch by 1/sqrt(l*w*mult).  signoff/hunrx.toml names the
+   merged netlists (``extracted``), which signoff matches against the schematics.
+
+``benches/gateres.py`` (``make gateres``)
+   The kit's MOS models carry no gate resistance and the extraction is capacitance only.  The
+   gate networks of M1, M2 and MP counted by hand beside each device in ``layout/lna.tcl``
+   (RGATE typical, RGATE_HI with the high-resistance corner's sheet values; one resistor a side
+   between the gate net and the side's devices) go in series in a copy of the LNA's schematic
+   netlist; lnanoise at ss_hot (RGATE_HI) and ss_hot_low (RGATE) on that copy against the
+   schematic, the tank extracted.  ``doc/records/gateres.csv``.
+
+``benches/cputable.py``
+   ngspice's analysis seconds (each deck's ``rusage time``), summed per bench, corner and fault
+   over a run's folders, and the wall seconds of its checks (``report.json``); ``.ci/run`` prints
+   it for each signoff run, with the CPU of all of make test (bash's ``times``).
+

@@ -1,14 +1,17 @@
 Design review
 =============
 
-The plan (``architecture.md``) was reviewed before any circuit by reviewers who had no part in
+The plan, "HUNRX architecture", was reviewed before any circuit by reviewers who had no part in
 it, working concrete cases through it (DR1-DR11).  A second review of the plan and the
 specification (R2) came later; a review of the change C1, C2 and the layout plan (CR1-CR4) and a
-review of the first circuit (R3.1-R3.4) followed.  For each finding: the failing case, its
-severity, the fix (or why none), the run or test that covers it, and its status now.  Runs are
-listed in ``runs.rst``; the status figures are from run 7, in which the LNA and the tank are
-extracted from their layouts and the mixer, TIAs and bias are schematics with estimated wiring,
-unless a figure says otherwise.
+review of the first circuit (R3.1-R3.4) followed, then a review of the drawn core and the model
+(R4.1-R4.6) and one of the plan's next changes (CR5-CR9: the LNA drawn for RF with its gm held
+over corners, CI within its budget, band calibration, the model made to predict, the gain
+modes).  For each finding: the failing case, its severity, the fix (or why none), the run or
+test that covers it, and its status now.  Runs are listed in ``runs.rst``; the status figures
+of DR1-R3.4 are from run 7 and those of R4.1-CR9 from run 15, in both of which the LNA and the
+tank are extracted from their layouts and the mixer, TIAs and bias are schematics with
+estimated wiring, unless a figure says otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -258,7 +258,7 @@ F25. The two-tone record's products fell on second-order ones
    products (5 and 12.5 MHz) lie clear of 2.5, 15, 17.5 and 20 MHz.  The low-level points
    still read a floor of the transient (run 14), which the datasheet says.
 
-F27. The TIA's step response overshot and took 50 ns to come back (conv's halves)
+F26. The TIA's step response overshot and took 50 ns to come back (conv's halves)
    conv's halves had to last 70 ns because ``|I + jQ|`` overshot its settled level by 4.2 % at
    tt (4.5 % at ss_hot, band 38 upper edge) some 30-38 ns after the phase step and came back
    over some 30 ns more.  Traced in copies of conv's run at tt, one change at a time, with the
@@ -282,7 +282,7 @@ F27. The TIA's step response overshot and took 50 ns to come back (conv's halves
    at ss_cold and 7.5 ns at ss_hot (5.7 ns at tt): 0.1 % at 52 ns at ss_cold.  conv's halves
    went from 70 to 55 ns (gain at ss_cold 0.011 dB under a run with 100 ns halves).
 
-F28. Start-up's waits are the LNA's common-mode loop's
+F27. Start-up's waits are the LNA's common-mode loop's
    startup waited 450 ns (first slot) and 270 ns (later slots) after en before each kick, sized
    when the LNA's common-mode loop took 250-406 ns, and was to be shortened to what its loops now
    need.  Measured on startup's waveforms at every corner and at ff, 1.62 V, 85 C (circuit of
@@ -297,3 +297,86 @@ F28. Start-up's waits are the LNA's common-mode loop's
    after the LO starts at the other corners and 45-84 ns at ss_hot, the LNA's after 42-64 ns
    (ss_hot).  The window after the latch stays 150 ns: the common modes need 98-138 ns after
    the release to come within 0.5 mV (ss_hot the longest, ff, 1.62 V, 85 C 118 ns).
+
+F28. Merged fingers with nf read the noise figure 0.02 dB high (CR9)
+   The first merged extraction wrote each drawn device's fingers as one device of W the sum and
+   nf the count, as the schematic writes it: at tt lnanoise read 3.5236 dB against 3.5051 dB on
+   Magic's per-finger netlist, conv's gain 33.018 dB against 33.093 dB (a 0.01 dB bar).  Cause:
+   the kit's MOS models carry a body network (rbodymod = 1, five 50 ohm resistors an instance)
+   that BSIM4 does not divide by nf, so one device of 36 fingers had 36 times the drawn
+   fingers' body resistance (the tank's switches most).  Fix: a finger's W with m = mult = the
+   count; ngspice's m multiplies the whole instance, the body network with it, and the kit
+   scales mismatch by 1/sqrt(l*w*mult).  Every figure of tune, lnanoise and fbloop then agrees
+   with Magic's netlist to 0.003 dB (runs.rst, merged fingers).  The schematics keep nf, and so
+   keep one body network a device: the LNA's schematic reads a little pessimistic against its
+   extraction for that reason.
+
+F29. M1 at W 170: the input's capacitance grows faster than its gm helps (CR7)
+   The review's fix widened M1 to about W 170 so that its Vgs a mA falls and more current fits
+   under the rail.  Copies of the tune and lnanoise decks (the LNA a parametrised copy of its schematic
+   netlist, the tank extracted, the corner's model header; run outside signoff), 2.5 um fingers,
+   1.5 ohm in series with each M1 gate:
+
+   ==========  =================  =================  ==========================
+   M1          NF ss_hot          S11 worst, ss_hot  S11 worst, ff_cold
+   ==========  =================  =================  ==========================
+   W 120       4.20 dB            -8.93 dB           -8.31 dB
+   W 150       4.20 dB            -7.97 dB           -7.51 dB
+   W 170       4.24 dB            -7.45 dB           -7.09 dB
+   ==========  =================  =================  ==========================
+
+   (vxref 0.50 V, the ID1 resistor of run 11, about 2.0 mA.)  The gate follows the opposite
+   input through the 5 pF CCC, so M1's Cgs counts twice at each input: W 170 adds about 0.15 pF
+   a pin and code 7's S11 falls 1.3 dB at tt, and the noise figure gains nothing at equal
+   current (M1's share of the output noise stays 30 %, the cascodes' rises from 6 to 8 %).  Its
+   Vgs at ss_hot did not fall either: there M1 has only 0.21 V of Vds (vdd - Vgs(M2) - vxref),
+   and the gate sits where the channel's triode edge puts it.  Kept: W 120, in four segments of
+   12 fingers of 2.5 um a side.
+
+F30. A degenerated NMOS sink for the hot corners' extra current (CR7)
+   A second sink beside each ID1 resistor (nfet_01v8, L 0.5, a 1:20 mirror of a reference that
+   rises with temperature, 0.40 mA at tt and 0.72 mA at ss_hot) raised M1's gm at ss_hot from
+   20.1 to 23.2 mS but the noise figure from 4.24 to 4.42 dB (same decks as F29): its channel
+   noise, with the degeneration the 0.43 V input leaves room for, is about twice the ID1
+   resistor's per mA.  Ideal (noiseless) sinks of 0.4 and 0.8 mA gave 4.05 and 3.92 dB: the gm is
+   worth having, a transistor sink's noise is not.  More current through the ID1 resistor itself
+   (2.0 -> 2.4 mA) moved the noise figure by under 0.015 dB at ss_hot and ss_hot_low, the
+   resistor's noise growing as fast as M1's share falls.  Kept instead: the resistor carries the
+   current the hot corners need, and a degenerated PMOS injector from vdd into each input
+   returns at cold and fast corners the share M1 does not need (0.45 mA at ss_cold, 0.80 mA at
+   ff_cold, none when hot; the LNA's schematic), so the noise it adds lands where the noise
+   figure has margin.  M1's gm over the corners: 19.4-22.1 mS (19.7-34.7 mS before).
+
+F31. M1's gate headroom against vxref at ss_hot (CR7)
+   With vxref at 0.50 V (tt), a poly replica, it is 0.575 V at ss_hot (res high): M1's gate sat
+   at 1.496 V against vdd 1.62 V (0.124 V of margin; the project's row m1_gate_headroom asks
+   0.2 V at every corner), and ss_hot, not ss_cold, binds.  A wider M1 does not lower the gate
+   (F29).  vxref at 0.42 V (tt), 0.49 V at ss_hot: margin 0.21 V; cost 0.04 dB at ss_hot and
+   0.13 dB at ss_hot_low, where vxref falls to 0.37 V with the poly and the ID1 resistor
+   shortens with it.  A vxref that does not follow the poly (a Vgs-based one, tried as an ideal
+   per-corner string in the same decks) moves the cost between the two hot corners (ss_hot
+   4.35 dB, ss_hot_low 4.43 dB) and puts ss_cold's gate 0.10 V from the rail; a reference flat
+   over poly and temperature would need a bandgap-like block, which the bias leaf does not have.
+   Kept: vxref 0.42 V.
+
+F32. M1's gate network over 2 ohm with 2.5 um fingers (R4.1)
+   With 12 fingers of 2.5 um a segment fed from both ends, the hand count of M1's gate network
+   came to 2.50 ohm a side (typical): the poly of the fingers is 1.4 ohm, but each finger end
+   adds a poly neck of at least 0.075 um to the bar (24 ohm), 0.115 um of bar before the first
+   licon (11.5 ohm) and 145 ohm a licon, so even three rows of licons a finger end leave about
+   97 ohm an end.  Fix: 15 fingers of 2.0 um a segment, W unchanged: 1.80 ohm a side (2.23 at
+   the high-resistance corner's sheet values).  Cost on the schematic: 0.02 dB at ss_hot.
+
+F33. The first RF layout of the LNA read 4.52 dB at ss_hot (R4.1)
+   The LNA redrawn with narrow double-fed fingers, segments and injectors read lnanoise 4.522 dB
+   at ss_hot and 4.871 dB at ss_hot_low with both leaves extracted, against 4.265 and 4.616 dB
+   with the LNA a schematic: 0.26 dB of parasitics, more than the 0.19 dB of the 12-finger
+   layout (F17).  Sensitivities measured on the schematic at ss_hot: 10 fF to ground on each of
+   the eight cascode nodes 0.108 dB, 50 fF on each M1 gate 0.059 dB, 50 fF on each RF pin
+   0.052 dB, 50 fF on each tank node -0.03 dB (and code 7 4 % lower).  In the layout, removing
+   groups of extracted capacitors brought the figure down by 0.054 dB (the gate nets to ground,
+   160 fF, of which the CCC bottom plates 55 fF a gate), 0.04 dB (the cascode nodes), 0.015 dB
+   (each gate to its own source) and 0.01 dB (p-n couplings); three rounds of wiring changes had
+   taken it from 4.60 to 4.52 dB.  Fixes: the injectors W 12.6 at L 0.15 (from W 50 at L 0.5;
+   0.012 dB on the schematic), the CCC as stacked MIMs with the gate on their shared metal4
+   plate, and a second layout round aimed at the cascode nodes and the RF wiring (runs.rst).
