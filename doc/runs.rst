@@ -204,3 +204,43 @@ clean clone beside a copy of shared with an empty HOME and CI=true: exit 0, 3369
 hunrx SIGNOFF OPEN (lna_nf_crossed alone, on the pending list; goal model_gain_error_db
 0.137 dB; both circuit faults caught, 484 s).  Over the 30-minute aim: conv's 75 runs, the
 model at five corners and the model fault's five.
+
+conv's step traced (failures F27) -- commit 5dcc418 and the circuit of a075ef5, ``signoff sim
+   signoff/hunrx.toml conv --corner tt --samples 0 --at band=0 --at edge=0`` (and ss_hot, band
+   38 upper edge), then copies of those runs' decks in ngspice with one change each; the levels
+   averaged over each LO cycle after the step, in per cent of the step
+   Before (C_in 2 x 1 pF): at tt an overshoot of 2.09 % of the step (``|I + jQ|`` 4.2 % over)
+   30.9 ns after it, within 1 % 40.9 ns, 0.1 % 53.9 ns and 0.02 % 62.2 ns after it; at ss_hot,
+   band 38 upper edge, 2.26 % at 37.8 ns, 1 % at 50.8, 0.1 % at 64.1 ns and 0.02 % only at
+   70.2 ns.  TIA I's output common mode and CMFB output moved by less than 0.3 mV; the TIA's
+   input error peaked at 11 mV 7 ns after the step.  A 27 uA differential current step into TIA
+   I's inputs (LO running, no RF) at tt: 2.2 % overshoot; the step's fit (matrix pencil on the
+   cycle averages) a pair at -1.30e8 +/- j0.92e8 rad/s (damping 0.82).  The same step with C_in
+   2 x 0.5 pF: pair at -1.51e8 +/- j0.61e8 (damping 0.93), 0.14 % overshoot; 2 x 0.25 pF: no
+   overshoot, slowest pole 6.7 ns, 0.02 % at 48.7 ns; no C_in: no overshoot, a real pole at
+   8 ns, 0.02 % at 59.1 ns.  tiastab with C_in 2 x 0.36 pF read 62.7 deg at ss_cold (its
+   crossover jumps to 265 MHz there), with 2 x 0.4 pF 69.1 deg.  After (2 x 0.4 pF): at tt an
+   overshoot of 0.05 % (the transient's floor: the cycle averages wander by some 0.03 %), 1 %
+   at 30.0 ns, 0.1 % at 39.1 ns; at ss_hot, band 38 upper edge, 0.015 %, 1 % at 36.3, 0.1 % at
+   46.6 and 0.02 % at 50.4 ns; at ss_cold, band 0, none, 1 % at 37.8, 0.1 % at 51.3 and 0.02 %
+   at 58.3 ns against a run with halves of 100 ns (gain 30.392 dB with halves of 70 and 100 ns,
+   30.381 dB with 55 ns).  R_F C_F from the kit's models: 5.7 ns at tt, 7.0 at ss_cold, 7.5 at
+   ss_hot, 4.2 at ff_cold, 4.4 at ss_hot_low.  conv's step T_LO/10 in place of T_LO/20 (tt,
+   band 0): 21 316 time points against 21 333 and gain 33.078 against 33.077 dB; the LO
+   sources' 16 breakpoints a cycle set the step, so it stays T_LO/20.
+
+Start-up's settling measured (failures F28) -- commit 5dcc418, ``signoff sim
+   signoff/hunrx.toml startup`` at each corner (tt also at 1.62 V, 85 C; ff_cold at 1.62 V,
+   85 C as a copy of its run's deck with that temperature and supply), the times read from
+   startup.dat
+   The LNA's input common mode within 10 mV of vxref, first slot (cold start) / later slots,
+   ns after en: tt 290 / 149, ss_hot 297 / 226, ss_cold 406 / 152, ff_cold 252 / 120,
+   ss_hot_low 250 / 146, ff at 1.62 V, 85 C 277 / 152; within 1 mV of its value at the kick
+   336 / 196, 416 / 254, 440 / 203, 283 / 155, 327 / 208, 381 / 237.  The TIAs' common modes
+   within 1 mV of theirs 101-139 ns after en (264 ns in ss_cold's cold start).  After the LO
+   starts, the TIAs within 0.5 mV of their final values in 19, 84, 24, 13, 7 and 6 ns (the same
+   order), the LNA's unmoved but at ss_hot (64 ns); after the latch's release the slowest common
+   mode within 0.5 mV in 108, 138, 92, 113, 98 and 118 ns.  Figures of those runs: ring_mv at
+   most 4.7e-5 mV (ff_cold); cm_error_mv 3.52, 7.19, 7.42, 1.26, 5.17 and 2.14 mV;
+   lna_settle_ns 290, 297, 406, 252, 250 and 277 ns; ngspice time 832, 669, 827, 677, 568 and
+   564 s.
