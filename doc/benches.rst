@@ -1,16 +1,16 @@
 Benches
 =======
 
-Plain ngspice decks in ``benches/``, each run by ``signoff`` at every corner (and mismatch
-sample where a row asks), each on the whole receiver: ``benches/common_top.inc`` includes the
-levels above the leaves, and signoff supplies the leaves' netlists (lna and tank extracted from
-their layouts, capacitance only, each drawn device's fingers merged by ``layout/merge.py``; mixer,
-tia and bias from their xschem netlists), the models, the corner's temperature and ``{vdd}``.  The AC benches sweep 1.3-4.0 GHz in 1 MHz steps.  Each deck
-writes its vectors with ``wrdata``; the bench's post script ``benches/measure.py BENCH``
-(``benches/nf290.py`` for lnanoise) reads them in the run's folder (``$SIGNOFF_DIR``, or a folder
-given after BENCH) and prints the figures as ``name = number``.  A missing, short or garbled
-file, a loop that never crosses 0 dB or a peak at the edge of the sweep is an error: the script
-says why on stderr, exits 1 and prints no figure.
+Plain ngspice decks in ``benches/``, each run by ``signoff`` at every corner (and mismatch sample
+where a row asks), each on the whole receiver: ``benches/common_top.inc`` includes the levels above
+the leaves, and signoff supplies the leaves' netlists (lna and tank extracted from their layouts,
+capacitance only, each drawn device's fingers merged by ``layout/merge.py``; mixer, tia and bias
+from their xschem netlists), the models, the corner's temperature and ``{vdd}``.  The AC benches
+sweep 1.3-4.0 GHz in 1 MHz steps.  Each deck writes its vectors with ``wrdata``; the bench's post
+script ``benches/measure.py BENCH`` (``benches/nf290.py`` for lnanoise) reads them in the run's
+folder (``$SIGNOFF_DIR``, or a folder given after BENCH) and prints the figures as ``name =
+number``.  A missing, short or garbled file, a loop that never crosses 0 dB or a peak at the edge of
+the sweep is an error: the script says why on stderr, exits 1 and prints no figure.
 
 Sources, switches and amplifiers outside the IP are the bench's: a 100 ohm differential RF
 source (50 ohm a side) with 20 pF board coupling and 150 fF pad capacitance per pin; LO phases
@@ -326,14 +326,13 @@ non-inverting in the OTA, so v(op) - v(on) = +R_F (i_inp - i_inn).  vbn carries 
 CMFB carries the whole first-stage load); the port stays for the level above.
 
 ``bias``: ibias en b2 vbn_id1 vbq vbp_mp vbn vbp vxref vcm vdd vss.  A mirror tree from the 50 uA
-bench reference into ibias.  vbn: the reference diode itself; vbp: a PMOS diode (10 uA per L 1,
-W 8); vbn_id1: the gate of the LNA's ID1 switches (vdd with en); vbp_mp: the PMOS diode for MP,
-with a b2-switched leg (+45 % at codes 0-3, where the tank's ZL is lower); vxref and vcm: 50 uA
-into poly strings; vbq: the gate of the LNA's injectors, a PMOS replica that carries what is
-left of 51 uA once the current of a standard-Vt NMOS at an lvt NMOS diode's gate voltage
-(weak and moderate inversion, 1.67 times mirrored) is taken from it: a few uA at tt, about 26 uA
-at ff_cold, none when hot.  en = 0 dumps ibias to vss, pulls every NMOS line to vss and every PMOS line
-to vdd.
+bench reference into ibias.  vbn: the reference diode itself; vbp: a PMOS diode (10 uA per L 1, W
+8); vbn_id1: the gate of the LNA's ID1 switches (vdd with en); vbp_mp: the PMOS diode for MP, with
+a b2-switched leg (+45 % at codes 0-3, where the tank's ZL is lower); vxref and vcm: 50 uA into
+poly strings; vbq: the gate of the LNA's injectors, a PMOS replica that carries what is left of 51
+uA once the current of a standard-Vt NMOS at an lvt NMOS diode's gate voltage (weak and moderate
+inversion, 1.67 times mirrored) is taken from it: a few uA at tt, about 26 uA at ff_cold, none when
+hot.  en = 0 dumps ibias to vss, pulls every NMOS line to vss and every PMOS line to vdd.
 
 Records and tools
 -----------------

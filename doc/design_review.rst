@@ -219,3 +219,108 @@ estimated wiring, unless a figure says otherwise.
      - Each half at least 70 ns (132-184 LO cycles); conv prints level_change_pct (F15).
      - conv at every corner
      - met: ``|I + jQ|`` moves at most 0.20 % in the last ten cycles over the 75 runs of run 8
+   * - R4.1
+     - blocker
+     - No gate resistance was simulated (rgatemod = 0, extraction capacitance only); M1 was 12
+       fingers of 10 um a side fed from both ends, about 22 ohm a side: lnanoise at ss_hot read
+       4.13 dB on the schematic and 4.44 dB with 22 ohm in series with each gate.
+     - M1 in four segments a side of 15 fingers of 2.0 um, M2 in four of 8 fingers of 2.5 um, MP
+       in 2.5 um fingers, every finger fed from both ends (F32); beside each in
+       ``layout/lna.tcl`` the hand count of its gate network (M1 1.87 ohm a side, M2 4.93, MP
+       24.7; 2.36, 6.44, 32.2 at the high-resistance corner); each segment's cascode gate its own
+       wire, joined to vcas at one point.
+     - ``tests/test_gate_count.py`` (M1 at most 2 ohm); ``make gateres``
+       (``doc/records/gateres.csv``): lnanoise with the counts in series against the schematic
+     - met: the three counts cost 0.044 dB at ss_hot and 0.035 dB at ss_hot_low (gateres); the
+       drawn LNA reads lna_nf 4.445 dB at ss_hot (run 15), 4.49 dB with the counts in
+   * - R4.2
+     - serious
+     - The model's agreement is an identity: its parameters come from the two-port whose input
+       impedance and gain equations 1 and 2 then give back.
+     - Planned: parameters measured away from the condition they predict; the model's S11 and
+       LNA gain against the transistors' AC as project rows.
+     - model_s11_error_db, model_lna_gain_error_db, model_gain_error_db (not yet built)
+     - open: not built yet (the model made to predict comes after band calibration)
+   * - R4.3
+     - serious
+     - gamma = 1 is typed in; equation 3 reads 0.7-2.6 dB below the LNA's .noise.
+     - Planned: gamma of M1 per corner from the corner's own .noise at one code.
+     - the model bench's NF against lnanoise (not yet built)
+     - open: not built yet
+   * - R4.4
+     - serious
+     - The mixer-and-TIA noise estimate is a frozen-LO .noise averaged over 1-10 MHz, where the
+       coupling MIM blocks R_G and the OTA's noise gain rises: model_nf 7.70 dB at ss_hot.
+     - Planned: the TIA seeing its operating source impedance, a seeded trrandom transient as a
+       record.
+     - model_nf (stretch) and its record (not yet built)
+     - open: not built yet; model_nf 7.03 dB at ss_hot (run 15)
+   * - R4.5
+     - serious
+     - CI took 54 min and about 346 CPU-min on 8 cores against the 30-minute aim.
+     - A CPU table per bench, corner and fault first (``runs.rst``: 302 CPU-min of ngspice in
+       signoff/hunrx.toml); then the drawn leaves simulated with each device's fingers merged
+       (``layout/merge.py``, ``extracted``; F28), the TIA's step without its overshoot and tail
+       and conv's halves from 70 to 55 ns (F26), start-up's first LO window from 150 to 100 ns
+       (F27).
+     - ``.ci/run`` prints each signoff run's wall time and ngspice CPU-minutes and make test's CPU
+       at its end; the CPU tables of ``runs.rst``
+     - met: 137 CPU-min of ngspice in signoff/hunrx.toml (run 15); CI's time in ``runs.rst``
+   * - R4.6
+     - minor
+     - The datasheet's band table stood missing under its heading and its section 5 was absent;
+       its noise table named no run; this file cited a plan file the project does not have; a
+       failing-deck test passed on a missing init before ngspice ran; the mixer noise factor
+       test took its answer from the code's own formula.
+     - Datasheet sections 4 (band table) and 5 (results) and the noise table's runs; the plan
+       cited by its title; the failing-deck test runs ngspice with the kit's init in place and
+       fails on the deck; the mixer factor against hand-worked answers and a noiseless stage.
+     - ``tests/test_model.py``; the documents
+     - met
+   * - CR5
+     - serious
+     - Band calibration at -45 dBm: a square-law detector gives 0.6-0.7 mV between the best code
+       and one 0.5 dB lower, under a plain 40 um2 pair's 2.3 mV 3-sigma offset.
+     - Planned with band calibration: the tone at -40 to -30 dBm, offset, pedestal and droop
+       under 0.3 mV by an auto-zeroed preamplifier or pairs of at least 320 um2.
+     - pkdet's 0.5 dB step row, the comparator's mismatch row, cal_loss_db (not yet built)
+     - open: covered when band calibration is built
+   * - CR6
+     - serious
+     - The calibration's code reached the tank only, while b2 also switches MP's bias leg.
+     - Planned: the muxed code drives the tank and the bias's b2 leg.
+     - fbloop and startup in a calibrated state (not yet built)
+     - open: covered when band calibration is built
+   * - CR7
+     - serious
+     - Holding gm1 through vxref would lift M1's gate over the rail; ID1 held the current, not
+       the input conductance (ff_cold overmatched, S11 -7.49 dB; lna_nf_crossed 4.59 dB).
+     - vxref stays a poly replica (0.42 V at tt, for M1's gate at ss_hot, F31); M1 stays W 120
+       (W 170 cost S11 and no noise figure, F29); a transistor sink for the hot corners' extra
+       current cost more noise than its gm bought (F30), so the ID1 resistor carries the hot
+       corners' current and a degenerated PMOS injector into each input, mirrored from a
+       weak-inversion lvt/standard-Vt reference in the bias leaf, returns at cold and fast
+       corners what M1 does not need (0.80 mA at ff_cold, none when hot): M1's gm 19.4-22.1 mS
+       over the corners (19.7-34.7 before).
+     - the project's rows m1_gate_headroom, s11_margin, lna_nf_margin, lna_nf_crossed
+     - gate 0.208 V under vdd at worst (ss_hot) and S11 -8.15 dB at worst (ss_hot_low): met;
+       lna_nf_margin 4.445 dB against 4.35 and lna_nf_crossed 4.80 dB against 4.5: unmet, listed
+       in ``signoff/pending`` after F14, F17 and F29-F34 (run 15)
+   * - CR8
+     - serious
+     - The calibration could end on a wrong code and raise done (a stale hold after a reset, no
+       tone).
+     - Planned: the hold samples unconditionally at code 0; the best must exceed the replica's
+       baseline by a threshold, else the pins' code stays and valid stays low.
+     - the logic's bench, the closed loop at tt (not yet built)
+     - open: covered when band calibration is built
+   * - CR9
+     - serious
+     - CI could not meet 30 minutes as first planned: 240 CPU-min is the ceiling and the narrow
+       fingers of R4.1 multiply the extracted devices (the LNA's 303 once drawn so).
+     - As R4.5: the CPU table; the project's own extraction with each device's fingers merged
+       (303 to 64 devices in the LNA, 117 to 57 in the tank; tune and lnanoise as Magic's to
+       0.003 dB at tt); the TIA's tail removed; the faults already aimed at the short fbloop and
+       at the model, whose fault one of them must move.
+     - the CPU tables and CI's time in ``runs.rst``
+     - met: 137 CPU-min of ngspice (run 15); CI's wall time in ``runs.rst``

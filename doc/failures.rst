@@ -313,9 +313,9 @@ F28. Merged fingers with nf read the noise figure 0.02 dB high (CR9)
 
 F29. M1 at W 170: the input's capacitance grows faster than its gm helps (CR7)
    The review's fix widened M1 to about W 170 so that its Vgs a mA falls and more current fits
-   under the rail.  Copies of the tune and lnanoise decks (the LNA a parametrised copy of its schematic
-   netlist, the tank extracted, the corner's model header; run outside signoff), 2.5 um fingers,
-   1.5 ohm in series with each M1 gate:
+   under the rail.  Copies of the tune and lnanoise decks (the LNA a parametrised copy of its
+   schematic netlist, the tank extracted, the corner's model header; run outside signoff), 2.5 um
+   fingers, 1.5 ohm in series with each M1 gate:
 
    ==========  =================  =================  ==========================
    M1          NF ss_hot          S11 worst, ss_hot  S11 worst, ff_cold
@@ -380,3 +380,25 @@ F33. The first RF layout of the LNA read 4.52 dB at ss_hot (R4.1)
    taken it from 4.60 to 4.52 dB.  Fixes: the injectors W 12.6 at L 0.15 (from W 50 at L 0.5;
    0.012 dB on the schematic), the CCC as stacked MIMs with the gate on their shared metal4
    plate, and a second layout round aimed at the cascode nodes and the RF wiring (runs.rst).
+
+F34. The second RF layout: 4.445 dB at ss_hot, 0.18 dB of it wiring (R4.1, CR7)
+   A second round on the LNA's layout, one change at a time, lnanoise at ss_hot with both leaves
+   extracted: the CCC as two stacked units a side (cap_mim_m3_1 and cap_mim_m3_2 on one metal4
+   plate, the gate on it) and the smaller injectors, 4.522 to 4.485 dB; one licon on each
+   cascode-node stripe and its strap near the finger centres, 4.453 dB (the eight nodes 9.7 to 5.6
+   fF each); the rfn line 1.2 um clear of rfp over the array, 4.442 dB; the gate straps just over
+   their bars, 4.437 dB; 3.5 um between the facing rfp and rfn plates, 4.433 dB; then the vxref
+   string 0.3 squares shorter (M1's gate 0.2 V under vdd at ss_hot), 4.445 dB (run 15).  The gates
+   to ground went from 84 and 76 to 49 and 37 fF, the RF pins from 25 and 32 to 48 and 51 fF (the
+   stacked units' metal3 faces the substrate), the tank nodes from 73 to 68 fF.  With every wiring
+   capacitor scaled to 51 % the figure is 4.337 dB: the wiring still costs about 0.18 dB, in many
+   small parts (M1's full source contacts beside its gates, about 6 fF of gate to own source a side
+   at 0.0023 dB a fF; the gate bars' poly over the substrate, about 14 fF a side; the stacked
+   units' metal3, 26 fF of RF pin a side; the circuits under the array, about 25 fF a
+   side).  Cutting the source contacts would add source resistance that a capacitance-only
+   extraction cannot show, so they stay full.  Also tried: the ID1 switch removed (the resistor to
+   ground, M2 cutting the current with en): no change at ss_hot on the schematic (4.291 to 4.292
+   dB); MP's current at codes 4-7 20 % lower (its leg raised to keep codes 0-3): -0.02 dB, but S11
+   at tt 0.2 dB worse, kept out.  Result: lna_nf 4.445 dB (4.49 dB with the counted gate networks in
+   series), under 4.5 dB; the project's 4.35 dB and lna_nf_crossed (4.80 dB) stay unmet and listed
+   with these figures.

@@ -218,8 +218,7 @@ Merged fingers -- the circuit of runs 7-14, ``make extract`` (``layout/merge.py`
    dummies); tank: 117 to 57 (MOS 75 to 15).  signoff matched both merged netlists to their
    schematics.  tune at tt, Magic's netlists against the merged ones:
 
-   ====  ========  ========  =======  
-
+   ====  ========  ========  =======  =======
    code  peak GHz  peak GHz  S11 dB   S11 dB
          Magic     merged    Magic    merged
    ====  ========  ========  =======  =======
@@ -235,7 +234,7 @@ Merged fingers -- the circuit of runs 7-14, ``make extract`` (``layout/merge.py`
 
    Every peak to the digit printed and every S11 within 0.003 dB; lnanoise 3.5051 dB on both
    (peak gain 9.6742 and 9.6747); fbloop g_min, g_max, g_worst 0.36681, 0.46311, 0.51130
-   (Magic's, run of this session's baseline) and 0.36682, 0.46313, 0.51131.  At ss_hot_low:
+   (Magic's, the CPU table's baseline run) and 0.36682, 0.46313, 0.51131.  At ss_hot_low:
    lnanoise 4.5865 and 4.5864 dB, S11 worst -8.2599 dB on both.  A first cut wrote the merged
    devices with W and nf the fingers' sum and count: the noise figure read 3.5236 dB at tt
    (0.0185 dB over) and conv's gain 33.018 dB for 33.093.  The kit's MOS models carry a body
@@ -271,7 +270,6 @@ CPU table, the circuit of runs 7-14 -- commit 5dcc418 (run 11's circuit, benches
    lnanoise                    2       -        4        -        -        2           6
    model (tia_rf_width)        5       320      348      274      294      267         1503
    fbloop (mp_mirror_ratio)    1       38       -        -        -        -           38
-   ==========================  ======  =======  =======  =======  =======  ==========  =======
    all                         124                                                     18099
    ==========================  ======  =======  =======  =======  =======  ==========  =======
 
@@ -281,8 +279,8 @@ CPU table, the circuit of runs 7-14 -- commit 5dcc418 (run 11's circuit, benches
    the seven lnatone runs 110 s.  signoff/tank.toml's tune runs take about 1 CPU-min
    and signoff/lna.toml's lnacm under 1.
 
-conv's step traced (failures F26) -- commit 5dcc418 and the circuit of a075ef5, ``signoff sim
-   signoff/hunrx.toml conv --corner tt --samples 0 --at band=0 --at edge=0`` (and ss_hot, band
+conv's step traced (failures F26) -- commit 5dcc418 and the circuit of a075ef5, signoff sim
+   signoff/hunrx.toml conv --corner tt --samples 0 --at band=0 --at edge=0 (and ss_hot, band
    38 upper edge), then copies of those runs' decks in ngspice with one change each; the levels
    averaged over each LO cycle after the step, in per cent of the step
    Before (C_in 2 x 1 pF): at tt an overshoot of 2.09 % of the step (``|I + jQ|`` 4.2 % over)
@@ -305,8 +303,8 @@ conv's step traced (failures F26) -- commit 5dcc418 and the circuit of a075ef5, 
    band 0): 21 316 time points against 21 333 and gain 33.078 against 33.077 dB; the LO
    sources' 16 breakpoints a cycle set the step, so it stays T_LO/20.
 
-Start-up's settling measured (failures F27) -- commit 5dcc418, ``signoff sim
-   signoff/hunrx.toml startup`` at each corner (tt also at 1.62 V, 85 C; ff_cold at 1.62 V,
+Start-up's settling measured (failures F27) -- commit 5dcc418, signoff sim
+   signoff/hunrx.toml startup at each corner (tt also at 1.62 V, 85 C; ff_cold at 1.62 V,
    85 C as a copy of its run's deck with that temperature and supply), the times read from
    startup.dat
    The LNA's input common mode within 10 mV of vxref, first slot (cold start) / later slots,
@@ -320,3 +318,72 @@ Start-up's settling measured (failures F27) -- commit 5dcc418, ``signoff sim
    most 4.7e-5 mV (ff_cold); cm_error_mv 3.52, 7.19, 7.42, 1.26, 5.17 and 2.14 mV;
    lna_settle_ns 290, 297, 406, 252, 250 and 277 ns; ngspice time 832, 669, 827, 677, 568 and
    564 s.
+
+run 15 -- commit 7b17db0 (the LNA drawn for RF: segments, narrow double-fed fingers, stacked CCCs,
+   injectors, vxref 0.42 V; the TIA with C_in 2 x 0.4 pF; conv's halves of 55 ns; the LNA and
+   tank simulated from their merged extractions), ``make netlist layout extract``, then ``signoff
+   run`` on signoff/lna.toml, signoff/tank.toml and signoff/hunrx.toml, -j 6 beside two cores of
+   other runs: 14 s, 28 s and 30 min 9 s wall (signoff/hunrx.toml: its rows 25 min, the two
+   planted circuit faults 5 min)
+   lna: SIGNOFF PASS (DRC zero in the KLayout deck and Magic's full rules, LVS match,
+   lna_cm_pm_block 70.3 deg at ff_cold, area 29 569 um2).  tank: SIGNOFF PASS (tank_high_block,
+   the layout fault caught by LVS).  hunrx: SIGNOFF OPEN: 24 of 26 rows met at every corner;
+   lna_nf 4.445 dB at ss_hot (code 7 at 2.677 GHz); the project's lna_nf_margin (4.35 dB) and
+   lna_nf_crossed (4.80 dB at ss_hot_low) unmet and on the pending list; m1_gate_headroom 0.208
+   V at worst (ss_hot), s11_margin -8.15 dB at worst (ss_hot_low, code 7); tank 1.751 / 2.677
+   GHz (ss_hot_low / ss_hot); g 0.361 / 0.451 at tt, 0.581 at worst (ff_cold, LO stopped), 0.504
+   under mismatch; gain_tt 31.58 dB; gain_bands 26.01 dB at worst (ss_hot, band 36 upper edge;
+   70 values, 26.01-33.46 dB), gain_mismatch 31.57 dB; conv's level_change_pct at most 0.096 %;
+   power 16.96 mW (tt, band 38 upper edge); tia_pm 69.1 deg (ss_cold), tia_cm_pm 72.7 deg
+   (ss_hot_low), lna_cm_pm 70.3 deg (ff_cold); startup_ring 3.1e-5 mV, startup_bias 7.4 mV
+   (ss_cold), the LNA settled 233-381 ns after the first en; model_iip3 -12.55 dBm at worst
+   (ss_hot), model_nf 7.03 dB (ss_hot, stretch missed), model_gain 31.65 dB and the goal
+   model_gain_error_db 0.070 dB; both circuit faults caught (mp_mirror_ratio by fb_low,
+   tia_rf_width by model_iip3).  ``benches/bandtable.py`` on its tune data keeps the band
+   table (codes 5, 3, 4, 3, 3, 7, 3, 6).  The figures of README.md and datasheet.rst.
+   ngspice's analysis time (``benches/cputable.py``), per bench and corner, the CPU table's
+   columns:
+
+   ==========================  ======  =======  =======  =======  =======  ==========  =======
+   bench                       runs    tt       ss_hot   ss_cold  ff_cold  ss_hot_low  total
+   ==========================  ======  =======  =======  =======  =======  ==========  =======
+   conv                        75      1108     743      805      810      665         4131
+   startup                     6       365      339      351      733      361         2149
+   model                       5       151      133      173      187      152         796
+   fbloop                      15      229      19       21       22       19          310
+   tune                        5       12       10       12       11       10          55
+   tiastab                     5       7        6        10       7        6           36
+   lnacm                       5       2        2        2        2        2           10
+   lnanoise                    5       2        2        3        3        2           12
+   model (tia_rf_width)        5       151      147      156      130      110         694
+   fbloop (mp_mirror_ratio)    1       17       -        -        -        -           17
+   all                         127                                                     8212
+   ==========================  ======  =======  =======  =======  =======  ==========  =======
+
+   137 CPU-min against 302: conv 69 (48-66 s a run at tt, 55 s on average, against 140), startup
+   36, the model and its fault 25.  The levers one at a time (tt): the merged extraction took conv
+   from 167 to 71 s and tune from 38 to 12 s; conv's halves from 70 to 55 ns a further 21 %;
+   start-up's first LO window from 150 to 100 ns 3 % of startup.  lnanoise now runs at every corner
+   (the gate margin row), 12 s in all.
+
+Merged fingers, the LNA drawn for RF -- run 15's tree, signoff sim CONFIG tune lnanoise
+   --corner tt,ss_hot -j 2 --samples 0 on a copy of signoff/hunrx.toml in build/ without its
+   ``extracted`` keys (Magic's netlists, a device a finger: the LNA's 303 devices, the tank's
+   117) against run 15 (merged: 64 and 57)
+   tune at tt, every code: peaks equal to the digit printed (1.65855-2.72832 GHz), S11 within
+   0.003 dB (-9.5197 against -9.5202 dB at code 0, -8.2408 on both at code 7); at ss_hot code 7
+   2.6766 GHz and -8.3121 against -8.312 dB.  lnanoise 3.8648 dB on both at tt, 4.445 dB on both
+   at ss_hot.  ngspice time of tune at tt 37.7 s (Magic's) against 11.7 s, lnanoise 7.5 against
+   2.2 s.
+
+Gate resistance counted -- commit 40aca6e (run 15's circuit), ``make gateres``
+   (``benches/gateres.py``), 20 s wall: lnanoise with the LNA as its schematic and the tank
+   extracted, then the same with one resistor a side in series with M1's, M2's and MP's gates,
+   of the counts beside each device in ``layout/lna.tcl``
+   ss_hot, the high-resistance corner's counts (M1 2.36, M2 6.44, MP 32.2 ohm a side): 4.2641
+   to 4.3081 dB, +0.044 dB.  ss_hot_low, the typical counts (1.87, 4.93, 24.7 ohm; the low
+   corner's sheet values would give less): 4.6200 to 4.6545 dB, +0.035 dB.  The drawn LNA's
+   lna_nf with its gate networks counted is therefore about 4.445 + 0.044 = 4.49 dB at ss_hot
+   and lna_nf_crossed about 4.83 dB.  ``doc/records/gateres.csv``.  Before the redraw (12
+   fingers of 10 um a side, about 22 ohm a side), 22 ohm in series with each M1 gate in a copy
+   of run 11's lnanoise deck at ss_hot, run outside signoff, read 4.13 to 4.44 dB.

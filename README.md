@@ -27,41 +27,48 @@ of a 1.8–2.7 GHz tunable 8-band TDD LTE receiver front-end", Journal of Semico
 
 Every row is judged at tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, poly and MIM high), ss_cold
 (ss, 1.62 V, −40 C, high), ff_cold (ff, 1.98 V, −40 C, low) and the project's ss_hot_low (ss,
-1.62 V, 85 C, low), unless it names fewer. The figures come from **run 11** (`signoff run`
-on signoff/lna.toml, signoff/tank.toml and signoff/hunrx.toml with the circuit, benches and
-model of commit 7a6b9a5; `doc/runs.rst`). Sources: **extracted core** — the LNA and the tank extracted from their layouts
-(capacitance only), the mixer, TIAs and bias schematics with estimated wiring (signoff's own table
-labels this "schematic" because three leaves have no layout); **model** — the model of errors
-and noise on the same netlist at the same corner; **layout** — DRC, LVS, area. Last lines of run
-11: lna and tank `SIGNOFF PASS`; hunrx `SIGNOFF OPEN` — not signed off (one row, below).
+1.62 V, 85 C, low), unless it names fewer. The figures come from **run 15** (`signoff run` on
+signoff/lna.toml, signoff/tank.toml and signoff/hunrx.toml with the circuit, benches and model
+of commit 7b17db0; `doc/runs.rst`). Sources: **extracted core** — the LNA and the tank
+extracted from their layouts (capacitance only, each drawn device's fingers merged), the
+mixer, TIAs and bias schematics with estimated wiring (signoff's own table labels this
+"schematic" because three leaves have no layout); **model** — the model of errors and noise on
+the same netlist at the same corner; **layout** — DRC, LVS, area. The kit's MOS models carry no
+gate resistance and the extraction has none: the gate networks of M1, M2 and MP are counted by
+hand beside each device in `layout/lna.tcl` and add 0.044 dB to lna_nf at ss_hot (`make
+gateres`, a record). Last lines of run 15: lna and tank `SIGNOFF PASS`; hunrx `SIGNOFF OPEN` —
+not signed off (two of the project's rows, below).
 
 | row | limit | figure | worst at | source | status |
 |---|---|---|---|---|---|
-| tank_low | ≤ 1.88 GHz | 1.771 GHz | ss_hot_low, code 0 | extracted core | met |
-| tank_high | ≥ 2.62 GHz | 2.746 GHz | ss_hot, code 7 | extracted core | met |
-| s11 | ≤ −7 dB (−10 stretch) | −7.49 dB | ff_cold, code 4 | extracted core | met (stretch missed) |
-| fb_low / fb_high | 1/3 … 1/2 at tt | 0.367 / 0.463 | tt, codes 0 / 7 | extracted core | met |
-| fb_stable | < 0.7 | 0.610 | ff_cold, LO stopped | extracted core | met |
-| fb_stable_mismatch | < 0.7 | 0.525 | tt, 10 samples | extracted core | met |
-| lna_nf | ≤ 4.5 dB | 4.32 dB | ss_hot, code 7 at 2.75 GHz | extracted core | met |
-| gain_tt | ≥ 24 dB | 33.09 dB | tt, code 5, 2.30 GHz | extracted core | met |
-| gain_bands | ≥ 24 dB | 26.48 dB | ss_hot_low, band 39 lower edge | extracted core | met (70 runs) |
-| gain_mismatch | ≥ 24 dB | 32.97 dB | tt, 4 samples | extracted core | met |
-| power | ≤ 24 mW | 17.02 mW | tt, LO 2.62 GHz | extracted core | met |
-| tia_pm / tia_cm_pm | ≥ 55° | 64.4° / 72.7° | ss_hot_low | extracted core | met |
-| lna_cm_pm | ≥ 55° | 71.1° | ff_cold | extracted core | met |
-| startup_ring | ≤ 1 mV | 0.00005 mV | ff_cold | extracted core | met |
+| tank_low | ≤ 1.88 GHz | 1.751 GHz | ss_hot_low, code 0 | extracted core | met |
+| tank_high | ≥ 2.62 GHz | 2.677 GHz | ss_hot, code 7 | extracted core | met |
+| s11 | ≤ −7 dB (−10 stretch) | −8.15 dB | ss_hot_low, code 7 | extracted core | met (stretch missed) |
+| fb_low / fb_high | 1/3 … 1/2 at tt | 0.361 / 0.451 | tt, codes 0 / 7 | extracted core | met |
+| fb_stable | < 0.7 | 0.581 | ff_cold, LO stopped | extracted core | met |
+| fb_stable_mismatch | < 0.7 | 0.504 | tt, 10 samples | extracted core | met |
+| lna_nf | ≤ 4.5 dB | 4.445 dB (4.49 dB with the gate networks counted) | ss_hot, code 7 at 2.68 GHz | extracted core | met |
+| gain_tt | ≥ 24 dB | 31.58 dB | tt, code 5, 2.30 GHz | extracted core | met |
+| gain_bands | ≥ 24 dB | 26.01 dB | ss_hot, band 36 upper edge | extracted core | met (70 runs) |
+| gain_mismatch | ≥ 24 dB | 31.57 dB | tt, 4 samples | extracted core | met |
+| power | ≤ 24 mW | 16.96 mW | tt, LO 2.62 GHz | extracted core | met |
+| tia_pm / tia_cm_pm | ≥ 55° | 69.1° / 72.7° | ss_cold / ss_hot_low | extracted core | met |
+| lna_cm_pm | ≥ 55° | 70.3° | ff_cold | extracted core | met |
+| startup_ring | ≤ 1 mV | 0.00003 mV | ss_cold | extracted core | met |
 | startup_bias | ≤ 50 mV | 7.4 mV | ss_cold | extracted core | met |
-| model_iip3 | ≥ −16 dBm | −12.92 dBm | tt, band 36 centre | model | met |
-| model_nf | ≤ 6 dB (stretch) | 7.70 dB | ss_hot | model (estimate) | stretch missed (2.77–4.77 dB elsewhere) |
-| model_gain | reported (tt) | 33.23 dB | tt, code 5, 2.30 GHz | model | reported |
-| goal model_gain_error_db | ≤ 1 dB | 0.14 dB | tt | model | met |
-| lna_area / tank_area | reported | 33 672 / 7 950 um² | — | layout | reported |
-| lna_cm_pm_block (lna.toml) | ≥ 55° | 71.1° | ff_cold | LNA extracted | met |
+| model_iip3 | ≥ −16 dBm | −12.55 dBm | ss_hot | model | met |
+| model_nf | ≤ 6 dB (stretch) | 7.03 dB | ss_hot | model (estimate) | stretch missed (2.79–5.00 dB elsewhere) |
+| model_gain | reported (tt) | 31.65 dB | tt, code 5, 2.30 GHz | model | reported |
+| goal model_gain_error_db | ≤ 1 dB | 0.07 dB | tt | model | met |
+| lna_area / tank_area | reported | 29 569 / 7 950 um² | — | layout | reported |
+| lna_cm_pm_block (lna.toml) | ≥ 55° | 70.3° | ff_cold | LNA extracted | met |
 | tank_high_block (tank.toml) | ≥ 2.62 GHz | 2.842 GHz | ss_hot | tank extracted | met |
 | startup_lo_last / startup_latch | ≤ 50 mV | 7.3 / 7.3 mV | ss_cold | extracted core | met |
-| startup_bias_ff_hot / startup_ring_ff_hot | ≤ 50 mV / ≤ 1 mV | 2.1 / 0.000004 mV | ff, 1.62 V, 85 C, low | extracted core | met |
-| lna_nf_crossed | ≤ 4.5 dB | 4.59 dB | ss_hot_low, code 7 at 2.81 GHz | extracted core | **unmet**, listed |
+| startup_bias_ff_hot / startup_ring_ff_hot | ≤ 50 mV / ≤ 1 mV | 4.3 / 0.000007 mV | ff, 1.62 V, 85 C, low | extracted core | met |
+| m1_gate_headroom | ≥ 0.2 V | 0.208 V | ss_hot | extracted core | met |
+| s11_margin | ≤ −8 dB | −8.15 dB | ss_hot_low, code 7 | extracted core | met |
+| lna_nf_margin | ≤ 4.35 dB | 4.445 dB | ss_hot | extracted core | **unmet**, listed |
+| lna_nf_crossed | ≤ 4.5 dB | 4.80 dB | ss_hot_low, code 7 at 2.74 GHz | extracted core | **unmet**, listed |
 
 The last three groups are the project's own rows. The drawn core passes the kit's KLayout DRC
 deck and Magic's full rules with zero errors and matches its xschem netlists in LVS. Three
@@ -70,14 +77,13 @@ in signoff/tank.toml), MP's mirror at the wrong ratio in the bias leaf
 (`tests/faults/mp_mirror_ratio.patch`, by fb_low) and the TIA's feedback resistors at half width
 (`tests/faults/tia_rf_width.patch`, by model_iip3).
 
-Open: lna_nf_crossed, 4.59 dB extracted (4.39 dB with the LNA a schematic) against 4.5 dB at
-ss, 1.62 V, 85 C with low-resistance poly, where the ID1 resistors and vxref fall together; out
-of reach after the attempts of `doc/failures.rst` F14 and F17, and printed from
-`signoff/pending` by CI. Input 1 dB compression: −24.2 dBm at tt (run 9). Two tones on
-transistors at band 0 (run 14): at −30 dBm a tone, where the tones' peaks reach the TIA
-outputs' swing, the third-order product is 26 dB under the tones (−16.9 dBm extrapolated); at
-−35 dBm it sits at the transient's floor, 54 dB under (an intercept of at least −8.1 dBm). The
-model reads −13.4 dBm at that frequency. The datasheet
+Open, printed from `signoff/pending` by CI: lna_nf_margin, 4.445 dB at ss_hot against the
+project's 4.35 dB (the locked 4.5 dB is met), and lna_nf_crossed, 4.80 dB at ss, 1.62 V, 85 C
+with low-resistance poly against 4.5 dB; both out of reach after the attempts of
+`doc/failures.rst` F14, F17 and F29–F34 (the drawn parasitics cost about 0.18 dB, the narrow
+fingers and M1's gate headroom at ss_hot the rest; at ss_hot_low vxref and the ID1 resistor fall
+with the poly). The records of input 1 dB compression (run 9) and of two tones on transistors
+are those of the earlier circuit (runs 9 and 14), as the datasheet says. The datasheet
 (`doc/datasheet.rst`) has the curves, the per-corner tables, power by block and both layouts.
 
 ## Using it
@@ -95,10 +101,13 @@ rising amplitude), `make records RUN=build/signoff/FOLDER` (cascade IIP3 across 
 tones through the model, power by block, the NF across each band, from a whole run's model
 folders), `make plots` (the datasheet's PNGs).
 
-Time (run 11, 8 cores): the three `signoff run`s took 58 min of wall time and 346 CPU-minutes
-(signoff/hunrx.toml: its rows 46 min, the two planted circuit faults 11 min), over the
-30-minute aim. One conv run with the extracted core takes 106–210 s of ngspice time and there
-are 75; the model bench takes 5.5–7 min a corner on a loaded machine.
+Time (run 15, 6 of 8 cores beside other runs): the three `signoff run`s took 30.9 min of wall
+time; signoff/hunrx.toml's benches spent 137 CPU-minutes of ngspice analysis (302 for the
+circuit of run 11: `doc/runs.rst`, the CPU tables), its rows 25 min and the two planted circuit
+faults 5 min. A conv run takes 48–66 s of ngspice time at tt (75 runs), a startup run about
+6 min (6 runs), the model bench 2–3 min a corner. `.ci/run` prints each signoff run's wall time
+and ngspice CPU-minutes, and the CPU of the whole test, at its end; CI's own time is in
+`doc/runs.rst`.
 
 ## Tools it needs
 
