@@ -78,24 +78,16 @@ def test_known_sums_per_bench_and_corner(tmp_path, cfg):
     assert text.splitlines()[-2].split()[-1] == "276"      # 150.5 + 70 + 25 + 30
 
 
-def test_a_log_without_its_time_fails(tmp_path, cfg):
+@pytest.mark.parametrize("rel, logs, message", [
+    ("spec/tune/tt", {"run.log": "\nCircuit: * run at tt\n\nError: singular\n"}, "not one"),
+    ("spec/tune/tt", {"run.log": ngspice_log("12.x5")}, "not a number"),
+    ("spec/model/tt", {"command.log": "Traceback: no module\n"}, "no ngspice log"),
+])
+def test_a_log_without_a_readable_time_fails(tmp_path, cfg, rel, logs, message):
+    # a run that printed no time, a garbled one, or a folder with no ngspice log at all
     run = tmp_path / "run"
-    make_run(run, "spec/tune/tt", {"run.log": "\nCircuit: * run at tt\n\nError: singular\n"})
-    with pytest.raises(cputable.CpuError, match="not one"):
-        cputable.table(cfg, run)
-
-
-def test_a_garbled_time_fails(tmp_path, cfg):
-    run = tmp_path / "run"
-    make_run(run, "spec/tune/tt", {"run.log": ngspice_log("12.x5")})
-    with pytest.raises(cputable.CpuError, match="not a number"):
-        cputable.table(cfg, run)
-
-
-def test_a_run_folder_with_no_ngspice_log_fails(tmp_path, cfg):
-    run = tmp_path / "run"
-    make_run(run, "spec/model/tt", {"command.log": "Traceback: no module\n"})
-    with pytest.raises(cputable.CpuError, match="no ngspice log"):
+    make_run(run, rel, logs)
+    with pytest.raises(cputable.CpuError, match=message):
         cputable.table(cfg, run)
 
 
