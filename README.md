@@ -90,8 +90,9 @@ are those of the earlier circuit (runs 9 and 14), as the datasheet says. The dat
 
     make          # netlist every leaf, draw lna and tank, then the receiver's conversion bench
                   # at the typical corner (signoff sim signoff/hunrx.toml conv --corner tt)
-    make test     # what CI runs: netlists, layouts, the project's tests (pytest), then
-                  # signoff run, whole, on signoff/lna.toml, signoff/tank.toml, signoff/hunrx.toml
+    make test     # what CI runs: netlists, layouts, the merged extractions, the project's tests
+                  # (pytest), then signoff run, whole, on signoff/lna.toml, signoff/tank.toml,
+                  # signoff/hunrx.toml
 
 `signoff run`'s last line is the verdict: SIGNOFF PASS, OPEN (all that failed is on the pending
 list), or FAIL. **Only SIGNOFF PASS is signed off.**
@@ -99,7 +100,8 @@ list), or FAIL. **Only SIGNOFF PASS is signed off.**
 Records longer than CI, with their results committed in `doc/records/`: `make p1db` (conv at
 rising amplitude), `make records RUN=build/signoff/FOLDER` (cascade IIP3 across each band, two
 tones through the model, power by block, the NF across each band, from a whole run's model
-folders), `make plots` (the datasheet's PNGs).
+folders), `make gateres` (lnanoise with the gate networks counted in `layout/lna.tcl` in series
+with each gate), `make plots` (the datasheet's PNGs).
 
 Time (run 15, 6 of 8 cores beside other runs): the three `signoff run`s took 30.9 min of wall
 time; signoff/hunrx.toml's benches spent 137 CPU-minutes of ngspice analysis (302 for the
@@ -126,9 +128,9 @@ and ngspice CPU-minutes, and the CPU of the whole test, at its end; CI's own tim
 | folder | contents |
 |---|---|
 | `xschem/` | the five leaves, one a file |
-| `layout/` | `lna.tcl`, `tank.tcl` (Magic scripts that draw the two leaves with the kit's device generators), `png.py` |
+| `layout/` | `lna.tcl`, `tank.tcl` (Magic scripts that draw the two leaves with the kit's device generators, the gate networks counted beside the LNA's RF devices), `merge.py` (each drawn device's fingers of Magic's netlist as one), `png.py` |
 | `spice/` | the levels above: `frontend.spice`, `hunrx.spice` (`hunrx_open`, every loop open on a port pair, and `hunrx`), `coil.spice`, `wire_loads.spice`, `bands.spice` |
-| `benches/` | the ngspice decks, `measure.py` and `nf290.py` (figures from each deck's data), `bandtable.py`, `power.sp` (power by block, a record) |
+| `benches/` | the ngspice decks, `measure.py` and `nf290.py` (figures from each deck's data), `bandtable.py`, `power.sp` (power by block, a record), `gateres.py` (lnanoise with the counted gate networks, a record), `cputable.py` (ngspice CPU per bench, corner and fault) |
 | `model/` | `hunrx_model.py` (equations 1–3, the cascade), `bench.py` (the model bench), `decks/`, `records.py` |
 | `signoff/` | `hunrx.toml`, `lna.toml`, `tank.toml`, the locked `*.limits.toml` (unchanged copies), `pending` |
 | `tests/` | tests of the measurements and the model, `cases/`, `faults/` (planted faults) |
