@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 600 430 0 0 {name=l39 lab=cmg}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l40 lab=vss}
 
 T {MP: gmMP about 0.5 mS at 90-125 uA, strong inversion (Vov about 0.3 V) for a small temperature
-swing; g = gmMP*ZL 0.37-0.45 over codes at tt; L 0.25: at L 0.5 its transconductance
+swing; g = gmMP*ZL 0.36-0.45 over codes at tt; L 0.25: at L 0.5 its transconductance
 lagged 30 degrees at 3 GHz, which showed at the RF pins as 0.28 pF and cost
 S11} 0 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPP W=10 L=0.25 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
