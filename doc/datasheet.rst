@@ -11,8 +11,8 @@ LVS, area), or **model** (the model of errors and noise, ``model/``, fed from po
 single-tone runs of the extracted core at the same corner).  signoff's own tables label the
 extracted core "schematic", because three leaves have no layout.  Run 15 is the whole
 ``signoff run`` of the three configurations; the records of ``doc/records/`` are made from its
-model folders (copied to ``build/signoff/run15``), but for input compression (run 9) and two
-tones on transistors (run 14), which are the earlier circuit's.  The kit's MOS models carry no
+model folders (copied to ``build/signoff/run15``), but for input compression (run 9), which is
+the earlier circuit's.  The kit's MOS models carry no
 gate resistance and the extraction has none: the gate networks counted beside each RF device in
 ``layout/lna.tcl`` add 0.044 dB to the LNA's noise figure at ss_hot and 0.035 dB at ss_hot_low
 (``make gateres``, ``records/gateres.csv``); the noise figures below leave it out unless they
@@ -274,25 +274,24 @@ lies between -4.8 and +3.0 dBm.
 Two tones through the model at tt in its worst band (38): the fundamental and third-order
 product referred to the baseband, from the cascade's gain and intercept (``twotone_tt.csv``).
 
-Two tones on transistors at band 0, the earlier circuit (run 14, ``twotone_tr_tt.csv``; conv's
-receiver with the LO at 2.30 GHz and tones 7.5 and 10 MHz above it, 200 ns to settle, then 400 ns
-of I output; the products at 5 and 12.5 MHz, clear of every second-order one):
+Two tones on transistors at band 0 (run 15's model folder at tt, ``twotone_tr_tt.csv``; conv's
+receiver with the LO at 2.30 GHz and tones 7.5 and 10 MHz above it, 200 ns to settle, then 400
+ns of I output; the products at 5 and 12.5 MHz, clear of every second-order one):
 
 ==============  ==================  ====================  ========================
 input a tone    baseband a tone     third-order product   intercept extrapolated
 ==============  ==================  ====================  ========================
--40 dBm         0.200 V             0.30 mV (-56 dB)      -11.8 dBm (a floor)
--35 dBm         0.355 V             0.72 mV (-54 dB)      -8.1 dBm (a floor)
--30 dBm         0.597 V             29.3 mV (-26 dB)      -16.9 dBm
+-40 dBm         0.162 V             0.20 mV (-58 dB)      -11.0 dBm (a floor)
+-35 dBm         0.287 V             0.56 mV (-54 dB)      -7.9 dBm (a floor)
+-30 dBm         0.502 V             6.54 mV (-38 dB)      -11.2 dBm
 ==============  ==================  ====================  ========================
 
-From -40 to -35 dBm the product grows by 7.6 dB, not the cubic's 15 dB: those two points read
-the transient's own floor, 54-56 dB under the tones, and bound the intercept from below.  At
--30 dBm a tone the two tones' peaks reach the TIA outputs' swing (the input 1 dB point is
--24.2 dBm for one tone, the two tones' peak 6 dB above each), and the product rises 32 dB for
-5 dB: the intercept read there, -16.9 dBm, is that of the onset of clipping, not of a cubic.
-That circuit's model read -13.44 dBm at the same frequency (its mixer tones stop at 0.25 V on the tank, about
--26 dBm at the input) lies between.
+From -40 to -35 dBm the product grows by 8.8 dB, not the cubic's 15 dB: those two points read
+the transient's own floor, 54-58 dB under the tones, and bound the intercept from below.  At
+-30 dBm a tone the two tones' peaks approach the TIA outputs' swing and the product rises 21 dB
+for 5 dB: the intercept read there, -11.2 dBm, is that of the onset of clipping rather than of
+a cubic.  The model reads -9.47 dBm at the same frequency.  The earlier circuit (run 14, 1.5 dB
+more gain) read -16.9 dBm at -30 dBm a tone, further into clipping.
 
 10. Power
 ---------

@@ -387,3 +387,17 @@ Gate resistance counted -- commit 40aca6e (run 15's circuit), ``make gateres``
    and lna_nf_crossed about 4.83 dB.  ``doc/records/gateres.csv``.  Before the redraw (12
    fingers of 10 um a side, about 22 ohm a side), 22 ohm in series with each M1 gate in a copy
    of run 11's lnanoise deck at ss_hot, run outside signoff, read 4.13 to 4.44 dB.
+
+Records of run 15 -- ``model/records.py`` (iip3 at tt and ss_hot, twotone, power, twotone-tr) on
+   run 15's model folders, then copied to build/signoff/run15, and the model bench's nf and bands
+   files copied; about 25 min wall beside other runs, the two-tone runs on transistors the
+   longest (the one at -30 dBm a tone 15 min)
+   Cascade IIP3 across each band: worst -11.36 dBm at tt (band 40 upper edge) and -13.00 dBm at
+   ss_hot (band 38 upper edge); the LNA alone -4.8 to +3.0 dBm.  Power by block at tt, LO at
+   2.30 GHz: LNA, tank and coil 8.03 mW, mixer and LO buffers 4.16, TIAs 3.48, bias 0.81, total
+   16.48 mW (conv at 2.30 GHz in run 15: 16.45 mW).  Two tones on transistors at band 0: third-
+   order products 0.20, 0.56 and 6.54 mV at -40, -35 and -30 dBm a tone against 0.162, 0.287
+   and 0.502 V of tone, intercepts -11.0, -7.9 and -11.2 dBm as extrapolated (the first two the
+   transient's floor); the model -9.47 dBm there.  The PNGs ``nf_bands.png``, ``two_tone.png``,
+   ``iip3_bands.png``, ``tank_response.png`` and ``conv_bands.png`` (``python3 doc/plots.py
+   build/signoff/run15``); ``p1db.png`` from run 9's record, unchanged.

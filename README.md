@@ -82,8 +82,9 @@ project's 4.35 dB (the locked 4.5 dB is met), and lna_nf_crossed, 4.80 dB at ss,
 with low-resistance poly against 4.5 dB; both out of reach after the attempts of
 `doc/failures.rst` F14, F17 and F29–F34 (the drawn parasitics cost about 0.18 dB, the narrow
 fingers and M1's gate headroom at ss_hot the rest; at ss_hot_low vxref and the ID1 resistor fall
-with the poly). The records of input 1 dB compression (run 9) and of two tones on transistors
-are those of the earlier circuit (runs 9 and 14), as the datasheet says. The datasheet
+with the poly). The record of input 1 dB compression is the earlier circuit's (run 9), as the
+datasheet says; two tones on transistors at band 0 read an intercept of −11.2 dBm at −30 dBm a
+tone, the onset of the TIA outputs' clipping (records made on run 15's model folder). The datasheet
 (`doc/datasheet.rst`) has the curves, the per-corner tables, power by block and both layouts.
 
 ## Using it
