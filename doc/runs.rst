@@ -401,3 +401,15 @@ Records of run 15 -- ``model/records.py`` (iip3 at tt and ss_hot, twotone, power
    transient's floor); the model -9.47 dBm there.  The PNGs ``nf_bands.png``, ``two_tone.png``,
    ``iip3_bands.png``, ``tank_response.png`` and ``conv_bands.png`` (``python3 doc/plots.py
    build/signoff/run15``); ``p1db.png`` from run 9's record, unchanged.
+
+CI of 5f02c7e -- ``.ci/run`` on a clean clone beside a copy of shared, with an empty HOME and
+   CI=true, on the 8 cores (the other runs of the machine held stopped meanwhile)
+   Exit 0 in 1566 s (26 min 6 s) of make test: 148 tests passed; lna and tank SIGNOFF PASS (36
+   and 42 s); hunrx SIGNOFF OPEN (lna_nf_margin and lna_nf_crossed alone, on the pending list;
+   every other row met, the goal model_gain_error_db 0.070 dB, both circuit faults caught in
+   282 s), 1483 s, its rows 1202 s.  ngspice analysis 148.4 CPU-min in signoff/hunrx.toml's 127
+   runs (137 in run 15 on 6 cores: eight at once run each a little slower), 1.4 more in lna and
+   tank.  Its last line, the CPU of all the script's processes, read 0.0: ``times`` ran in a
+   command substitution's subshell, which has no children; fixed in the next commit (the report
+   tested alone on that clone, with make test replaced by a short command and by one that
+   fails: exit 0 and 1).

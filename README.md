@@ -104,13 +104,12 @@ tones through the model, power by block, the NF across each band, from a whole r
 folders), `make gateres` (lnanoise with the gate networks counted in `layout/lna.tcl` in series
 with each gate), `make plots` (the datasheet's PNGs).
 
-Time (run 15, 6 of 8 cores beside other runs): the three `signoff run`s took 30.9 min of wall
-time; signoff/hunrx.toml's benches spent 137 CPU-minutes of ngspice analysis (302 for the
-circuit of run 11: `doc/runs.rst`, the CPU tables), its rows 25 min and the two planted circuit
-faults 5 min. A conv run takes 48–66 s of ngspice time at tt (75 runs), a startup run about
-6 min (6 runs), the model bench 2–3 min a corner. `.ci/run` prints each signoff run's wall time
-and ngspice CPU-minutes, and the CPU of the whole test, at its end; CI's own time is in
-`doc/runs.rst`.
+Time: `.ci/run` on a clean clone with an empty HOME on 8 cores (commit 5f02c7e) passed in
+26.1 min of make test; signoff/hunrx.toml took 24.7 min (its rows 20 min, the two planted
+circuit faults 4.7 min) and 148 CPU-minutes of ngspice analysis (302 for the circuit of run 11:
+`doc/runs.rst`, the CPU tables). A conv run takes 48–66 s of ngspice time at tt (75 runs), a
+startup run about 6 min (6 runs), the model bench 2–3 min a corner. `.ci/run` prints each
+signoff run's wall time and ngspice CPU-minutes, and the CPU of all its processes, at its end.
 
 ## Tools it needs
 
