@@ -94,15 +94,16 @@ estimated wiring, unless a figure says otherwise.
        all off.
      - tiastab: TIA I sees one switch on with lo0 high, TIA Q all off; both see all off with the
        LO low
-     - met: 64.4 deg worst differential, 72.7 common mode (ss_hot_low), both mixer states (run 7)
+     - met: 64.4 deg worst differential, 72.7 common mode (ss_hot_low), both mixer states (run 7);
+       with C_in 2 x 0.4 pF 69.1 deg differential (ss_cold), 72.7 common mode (run 15, F26)
    * - DR10
      - serious
      - 61 conv runs at 3 CPU-min each would pass the 30-minute CI aim.
-     - conv in two halves of 100 LO cycles (at least 70 ns since run 8, F15), step T_LO/20, only
-       baseband and supply saved.
+     - conv in two halves of 100 LO cycles (at least 70 ns since run 8, F15; 55 ns since run 15,
+       F26), step T_LO/20, only baseband and supply saved.
      - CPU time of one typical conv run; CI's wall time (README)
-     - not met with the core extracted: one conv run about 2.5 CPU-min, the three sign-off runs
-       47 min of wall time on 8 cores (run 7; ``runs.rst``)
+     - met since run 15: a conv run 0.8-1.1 CPU-min (merged fingers, 55 ns halves); CI 26.1 min
+       on 8 cores (``runs.rst``; 47 min in run 7)
    * - DR11
      - minor
      - Budget factors (LNA gain, tank and R_G noise, cascade IIP3, S11).
@@ -216,7 +217,8 @@ estimated wiring, unless a figure says otherwise.
    * - R3.4
      - minor
      - conv's Q level still moved about 1 % over the last ten LO cycles of each half.
-     - Each half at least 70 ns (132-184 LO cycles); conv prints level_change_pct (F15).
+     - Each half at least 70 ns (132-184 LO cycles); conv prints level_change_pct (F15).  55 ns
+       (104-145 cycles) once the TIA's step no longer overshoots (F26).
      - conv at every corner
      - met: ``|I + jQ|`` moves at most 0.20 % in the last ten cycles over the 75 runs of run 8
    * - R4.1

@@ -270,12 +270,13 @@ F26. The TIA's step response overshot and took 50 ns to come back (conv's halves
    stage.  A fit of the step gave a closed-loop pair at 25 MHz with damping 0.82 (decay 7.7 ns)
    where R_F C_F alone is a real pole at 5.7 ns.  Cause: C_in (2 x 1 pF across the inputs, 4 pF
    a side) is ten times C_F, so the loop's feedback factor above the R_F C_F zero is about 0.08
-   and the loop crossed over at 36-42 MHz, just above that zero (28 MHz), where the feedback
-   factor's phase had not yet come back: the loop and the signal pole made the pair.  With C_in
+   and the loop crossed over at 36-42 MHz at tt (30-55 MHz over the corners), just above that
+   zero (28 MHz at tt), where the feedback factor's phase had not yet come back: the loop and
+   the signal pole made the pair.  With C_in
    halved the pair's damping was 0.93; with no C_in the step was a real pole at 8 ns (the OTA's
    gain-bandwidth at the noise gain adds to R_F C_F).  Fix: C_in 2 x 0.4 pF, about 25 ohm a
    side at twice the LO frequency against R_G's 2 k: the differential loop crosses over at
-   64-250 MHz, tia_pm 69.1 deg worst (ss_cold; 64.4 deg at ss_hot_low before), tia_cm_pm
+   60-246 MHz, tia_pm 69.1 deg worst (ss_cold; 64.4 deg at ss_hot_low before), tia_cm_pm
    unchanged (72.7 deg).  The step at tt now overshoots by 0.05 % (the transient's own floor)
    and is within 0.1 % of the step 39 ns after it (54 ns before); at ss_hot, band 38 upper
    edge, no overshoot and 0.1 % at 47 ns (64 ns before).  What is left is R_F C_F itself, 7.0 ns

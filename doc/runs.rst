@@ -319,6 +319,17 @@ Start-up's settling measured (failures F27) -- commit 5dcc418, signoff sim
    lna_settle_ns 290, 297, 406, 252, 250 and 277 ns; ngspice time 832, 669, 827, 677, 568 and
    564 s.
 
+CPU before and after -- commit fafe92b against the circuit and decks of commit 5dcc418, each
+   pair of ngspice runs side by side on two cores (the same load for both), from copies of the
+   decks of ``signoff sim`` runs, the old deck made from the new one by putting back C_in
+   2 x 1 pF and the old lengths; ngspice's analysis time and time points
+   conv at tt, band 0: 123.2 s, 21 372 points, gain 33.093 dB, level_change 0.024 % before;
+   98.8 s, 16 815 points, 33.084 dB, 0.034 % after.  conv at ff_cold, band 38 upper edge:
+   126.9 s, 23 555 points, 31.901 dB, 0.0002 % before; 97.4 s, 18 563 points, 31.890 dB,
+   0.0008 % after.  startup at tt: 690.6 s, 172 743 points before; 646.8 s, 165 418 points
+   after; every figure the same but cm_error_lo_running_mv 3.448 -> 3.443 and
+   cm_error_after_latch_mv 3.401 -> 3.400 mV.
+
 run 15 -- commit 7b17db0 (the LNA drawn for RF: segments, narrow double-fed fingers, stacked CCCs,
    injectors, vxref 0.42 V; the TIA with C_in 2 x 0.4 pF; conv's halves of 55 ns; the LNA and
    tank simulated from their merged extractions), ``make netlist layout extract``, then ``signoff
