@@ -424,3 +424,13 @@ CI of 5f02c7e -- ``.ci/run`` on a clean clone beside a copy of shared, with an e
    command substitution's subshell, which has no children; fixed in the next commit (the report
    tested alone on that clone, with make test replaced by a short command and by one that
    fails: exit 0 and 1).
+
+CI of 2c2d157 -- ``.ci/run`` on a clean clone beside a copy of shared, with an empty HOME and
+   CI=true, on the 8 cores, with two other simulations started on the machine during it
+   Exit 0 in 1831 s (30 min 31 s) of make test: 148 tests passed; lna and tank SIGNOFF PASS (32
+   and 35 s); hunrx SIGNOFF OPEN (lna_nf_margin and lna_nf_crossed alone, on the pending list),
+   1746 s; every figure as in the CI of 5f02c7e.  ngspice analysis 174.8 CPU-min in
+   signoff/hunrx.toml (148.4 on a quiet machine: the analysis time grows with the machine's
+   load), and 158.8 CPU-min for all the script's processes, read by the report as fixed.  The
+   circuit, benches and checks are those of 5f02c7e, whose CI took 26 min 6 s with the machine
+   to itself.
