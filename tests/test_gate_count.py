@@ -1,33 +1,21 @@
 # ----------------------------------------------------------------------------------------------
 # test_gate_count.py -- the RF devices' gate counts in layout/lna.tcl
 # ----------------------------------------------------------------------------------------------
-import re
+import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import gateres  # noqa: E402  (the counts' reader, benches/gateres.py)
+
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "lna.tcl"
-DEVICES = ("m1", "m2", "mp")
 M1_MAX = 2.0          # ohm a side, typical sheet values
-LINE = re.compile(r"^set\s+RGATE\((\w+)\)\s+(\S+)\s*;#", re.M)
-
-
-def counts(text):
-    """The gate counts of a layout script, ohm a side; each RF device must have a number."""
-    found = {name: value for name, value in LINE.findall(text)}
-    out = {}
-    for name in DEVICES:
-        if name not in found:
-            raise ValueError(f"no set RGATE({name}) line")
-        try:
-            out[name] = float(found[name])
-        except ValueError:
-            raise ValueError(f"RGATE({name}) is not a number: {found[name]!r}") from None
-    return out
 
 
 def check(text):
-    r = counts(text)
+    """The typical counts, M1's at most M1_MAX; each device's line once, a positive number."""
+    r = gateres.counts(text, "RGATE")
     if r["m1"] > M1_MAX:
         raise ValueError(f"RGATE(m1) {r['m1']} ohm a side, over {M1_MAX}")
     return r
@@ -42,9 +30,12 @@ set RGATE(mp)   20     ;# ohm a side, typical sheet values
 
 
 def test_script_passes():
-    r = check(SCRIPT.read_text())
-    assert set(r) == set(DEVICES)
-    assert all(v > 0 for v in r.values())
+    text = SCRIPT.read_text()
+    r = check(text)
+    assert set(r) == set(gateres.GATES)
+    # the high-resistance corner's counts are there too, and not below the typical ones
+    hi = gateres.counts(text, "RGATE_HI")
+    assert all(hi[d] >= r[d] for d in r)
 
 
 def test_good_case_passes():
@@ -53,13 +44,13 @@ def test_good_case_passes():
 
 def test_missing_line_fails():
     text = GOOD.replace("set RGATE(m2)", "# RGATE(m2)")
-    with pytest.raises(ValueError, match=r"no set RGATE\(m2\)"):
+    with pytest.raises(gateres.GateError, match=r"RGATE\(m2\): 0 lines"):
         check(text)
 
 
 def test_garbled_number_fails():
     text = GOOD.replace("1.62", "1.6.2")
-    with pytest.raises(ValueError, match="not a number"):
+    with pytest.raises(gateres.GateError, match="not a number"):
         check(text)
 
 
