@@ -248,7 +248,8 @@ pin                         meaning
 ==========================  ============================================================
 rfp rfn                     RF in, 100 ohm differential source, AC-coupled on the board
 lo0 lo90 lo180 lo270        25 % LO phases, 0..vdd; lo0 = I+, lo90 = Q+
-bbip bbin bbqp bbqn         baseband out, common mode 0.5 V
+bbip bbin bbqp bbqn         baseband out, common mode 0.5 V at tt; it follows vcm with the
+                            poly corner and temperature
 b2 b1 b0                    band code, CMOS; 0 = most capacitance = lowest band
 en                          CMOS; 0 turns every current off and stops the LO buffers
 ibias                       50 uA into the IP from a bench source fed by vdd
@@ -264,9 +265,10 @@ the LNA CMFB break ``lcmo lcmg`` and, for TIA I then TIA Q, ``op fp on fn cmo cm
 ``frontend`` (``spice/frontend.spice``): the combined-feedback LNA, the switched-MIM tank, the
 coil and the tank bus.  The LNA's common-mode loop is open here (cmo, cmg are ports);
 ``hunrx_open`` passes it up and ``hunrx`` joins it, so a bench can put a Tian probe at the break
-without touching the IP.  Ports: rfp rfn (RF inputs, DC 0.45 V, the LNA's own), outp outn (tank
-nodes, DC vdd through the coil), b2 b1 b0 (band code), vbp vbn_id1 vbq vbpc vxref (bias lines
-from the bias leaf), cmo cmg (LNA CMFB output and M1 gate feed: the loop's break point), en vdd vss.
+without touching the IP.  Ports: rfp rfn (RF inputs, DC 0.42 V at tt, the LNA's own: vxref,
+which falls with low-resistance poly), outp outn (tank nodes, DC vdd through the coil), b2 b1 b0
+(band code), vbp vbn_id1 vbq vbpc vxref (bias lines from the bias leaf), cmo cmg (LNA CMFB output
+and M1 gate feed: the loop's break point), en vdd vss.
 
 ``coil`` (``spice/coil.spice``): the tank coil, lumped and centre-tapped; ports outp outn (coil
 ends, the tank nodes) and vdd (centre tap, the supply, AC ground).  The kit has no inductor

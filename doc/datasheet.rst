@@ -46,10 +46,13 @@ The IP's pins, as the subcircuit ``hunrx`` (``spice/hunrx.spice``) has them:
 ==========================  ====  ===========================================================
 pin                         dir   level
 ==========================  ====  ===========================================================
-rfp rfn                     in    100 ohm differential RF, AC-coupled on the board; DC 0.5 V
-                                  at tt is the LNA's own (held by its CMFB at vxref)
+rfp rfn                     in    100 ohm differential RF, AC-coupled on the board; DC 0.42 V
+                                  at tt, the LNA's own: its CMFB holds the pins at vxref, a
+                                  poly string that falls with low-resistance poly
 lo0 lo90 lo180 lo270        in    25 % LO phases, 0..vdd; lo0 = I+, lo90 = Q+
-bbip bbin bbqp bbqn         out   baseband I and Q, common mode 0.5 V (the bias leaf's vcm)
+bbip bbin bbqp bbqn         out   baseband I and Q, common mode 0.5 V at tt; it follows the
+                                  bias leaf's vcm, a poly string, with the poly corner and
+                                  temperature
 b2 b1 b0                    in    band code, CMOS; 0 = most capacitance = lowest band
 en                          in    CMOS; 0 turns every current off and holds the mixer off
 ibias                       in    50 uA reference current into the IP
@@ -149,10 +152,15 @@ lna_nf_crossed               <= 4.5 dB        **4.80 dB**, unmet  ss_hot_low, co
 ===========================  ===============  ==================  ============================  ==============
 
 Not met: lna_nf_margin (4.445 dB; 4.49 dB with the gate networks counted; 4.26 dB with the LNA
-a schematic) and lna_nf_crossed (4.80 dB; 4.83 dB counted; 4.62 dB schematic), out of reach
-after the attempts of ``failures.rst`` F14, F17 and F29-F34 and listed in ``signoff/pending``;
-the stretch S11 of -10 dB (-8.15 dB); the stretch model_nf of 6 dB at ss_hot (7.03 dB; 2.79-5.00
-dB at the other corners).
+a schematic) and lna_nf_crossed, out of reach after the attempts of ``failures.rst`` F14, F17
+and F29-F34 and listed in ``signoff/pending``; the stretch S11 of -10 dB (-8.15 dB); the stretch
+model_nf of 6 dB at ss_hot (7.03 dB; 2.79-5.00 dB at the other corners).
+
+lna_nf_crossed is unmet at ss, 85 C with low-resistance poly and MIM at both ends of the supply:
+4.80 dB at 1.62 V (run 15, extracted core; 4.83 dB with the gate networks counted, 4.62 dB with
+the LNA a schematic), and a miss at 1.98 V too, from one .noise read on the same circuit; no
+numbered run has taken ss at 1.98 V, 85 C.  The miss goes with the low-resistance poly, under
+which vxref and the ID1 resistor fall, at either supply.
 
 6. Conversion gain and compression
 ----------------------------------

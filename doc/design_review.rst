@@ -326,3 +326,10 @@ estimated wiring, unless a figure says otherwise.
        at the model, whose fault one of them must move.
      - the CPU tables and CI's time in ``runs.rst``
      - met: 137 CPU-min of ngspice (run 15); CI's wall time in ``runs.rst``
+   * - R5.1
+     - minor
+     - Documents gave rfp, rfn DC 0.5 V (0.42 V at tt: vxref), a flat 0.5 V baseband common mode
+       (it follows vcm) and lna_nf_crossed's miss at 1.62 V only (1.98 V misses).
+     - Corrected.
+     - datasheet, README, ``benches.rst``
+     - met

@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 380 800 0 0 {name=l65 lab=vbpc}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l67 lab=tail}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l68 lab=vdd}
-T {CMFB pair: lvt PMOS, so a 0.45 V input leaves the tail
+T {CMFB pair: lvt PMOS, so a 0.42 V input leaves the tail
 headroom at ss_cold; L 1 for offset} 600 710 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MA W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l69 lab=cms}

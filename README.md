@@ -78,14 +78,17 @@ in signoff/tank.toml), MP's mirror at the wrong ratio in the bias leaf
 (`tests/faults/tia_rf_width.patch`, by model_iip3).
 
 Open, printed from `signoff/pending` by CI: lna_nf_margin, 4.445 dB at ss_hot against the
-project's 4.35 dB (the locked 4.5 dB is met), and lna_nf_crossed, 4.80 dB at ss, 1.62 V, 85 C
-with low-resistance poly against 4.5 dB; both out of reach after the attempts of
-`doc/failures.rst` F14, F17 and F29–F34 (the drawn parasitics cost about 0.18 dB, the narrow
-fingers and M1's gate headroom at ss_hot the rest; at ss_hot_low vxref and the ID1 resistor fall
-with the poly). The record of input 1 dB compression is the earlier circuit's (run 9), as the
-datasheet says; two tones on transistors at band 0 read an intercept of −11.2 dBm at −30 dBm a
-tone, the onset of the TIA outputs' clipping (records made on run 15's model folder). The datasheet
-(`doc/datasheet.rst`) has the curves, the per-corner tables, power by block and both layouts.
+project's 4.35 dB (the locked 4.5 dB is met), and lna_nf_crossed, unmet at ss, 85 C with
+low-resistance poly and MIM at both ends of the supply: 4.80 dB at 1.62 V (run 15) against
+4.5 dB, and a miss at 1.98 V too, from one .noise read on the same circuit (no numbered run has
+taken ss at 1.98 V, 85 C). Both are out of reach after the attempts of `doc/failures.rst` F14,
+F17 and F29–F34: the drawn parasitics cost about 0.18 dB, the narrow fingers and M1's gate
+headroom at ss_hot the rest, and the crossed miss goes with the low-resistance poly, under which
+vxref and the ID1 resistor fall, at either supply. The record of input 1 dB compression is the
+earlier circuit's (run 9), as the datasheet says; two tones on transistors at band 0 read an
+intercept of −11.2 dBm at −30 dBm a tone, the onset of the TIA outputs' clipping (records made on
+run 15's model folder). The datasheet (`doc/datasheet.rst`) has the curves, the per-corner
+tables, power by block and both layouts.
 
 ## Using it
 
