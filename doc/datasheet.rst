@@ -47,12 +47,13 @@ The IP's pins, as the subcircuit ``hunrx`` (``spice/hunrx.spice``) has them:
 pin                         dir   level
 ==========================  ====  ===========================================================
 rfp rfn                     in    100 ohm differential RF, AC-coupled on the board; DC 0.42 V
-                                  at tt, the LNA's own: its CMFB holds the pins at vxref, a
-                                  poly string that falls with low-resistance poly
+                                  at tt (bias schematic, F31), the LNA's own: its CMFB holds
+                                  the pins at vxref, a poly string that falls with
+                                  low-resistance poly
 lo0 lo90 lo180 lo270        in    25 % LO phases, 0..vdd; lo0 = I+, lo90 = Q+
-bbip bbin bbqp bbqn         out   baseband I and Q, common mode 0.5 V at tt; it follows the
-                                  bias leaf's vcm, a poly string, with the poly corner and
-                                  temperature
+bbip bbin bbqp bbqn         out   baseband I and Q, common mode 0.5 V at tt (bias schematic,
+                                  F11); it follows the bias leaf's vcm, a poly string, with
+                                  the poly corner and temperature
 b2 b1 b0                    in    band code, CMOS; 0 = most capacitance = lowest band
 en                          in    CMOS; 0 turns every current off and holds the mixer off
 ibias                       in    50 uA reference current into the IP
